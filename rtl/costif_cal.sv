@@ -7,7 +7,7 @@ module costif_cal (
     input  logic       rst_n,
     input  logic       start,
     input  logic [7:0] target,
-    input  logic       cross,
+    input  logic       timer_cross,
     output logic [4:0] code,
     output logic       timer_en,
     output logic       discharge,
@@ -106,7 +106,7 @@ module costif_cal (
             done       <= 1'b0;
         end else begin
             start_held <= start;
-            cross_sync <= {cross_sync[0], cross};
+            cross_sync <= {cross_sync[0], timer_cross};
             cross_last <= cross_sync[1];
 
             busy       <= busy_next;

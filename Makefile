@@ -1,0 +1,44 @@
+# ============================================================================
+# Makefile  Costif build, tests and sign-off
+# ============================================================================
+
+BUILD    := build
+IVERILOG := iverilog -g2012
+VVP      := vvp -n
+
+.PHONY: all logic logic-bench test signoff clean
+
+all: logic
+
+# ----------------------------------------------------------------------------
+# Calibration logic
+# ----------------------------------------------------------------------------
+# The co-simulation image holds the logic and its one-vector wrapper.
+
+logic: $(BUILD)/costif_cal_cosim.vvp $(BUILD)/costif_cal_tb.vvp
+
+$(BUILD)/costif_cal_cosim.vvp: rtl/costif_cal.sv benches/costif_cal_cosim.sv | $(BUILD)
+	$(IVERILOG) -o $@ -s costif_cal_cosim $^
+
+$(BUILD)/costif_cal_tb.vvp: rtl/costif_cal.sv benches/costif_cal_tb.sv | $(BUILD)
+	$(IVERILOG) -o $@ -s costif_cal_tb $^
+
+logic-bench: $(BUILD)/costif_cal_tb.vvp
+	$(VVP) $<
+
+# ----------------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------------
+
+test: logic
+	python3 -m pytest -q tests
+	signoff run signoff/costif.toml -j 8
+
+signoff: logic
+	signoff run signoff/costif.toml -j 8
+
+$(BUILD):
+	mkdir -p $@
+
+clean:
+	rm -rf $(BUILD)

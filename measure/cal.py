@@ -1,0 +1,84 @@
+# ============================================================================
+# cal.py  Calibration and filter figures of the cal bench
+# ============================================================================
+
+import os
+
+from . import edges, response
+from .waveform import WaveformError, env_float, fail, read_table, run_folder
+
+CLOCK_HZ    = 26e6
+CYCLE       = 128 / CLOCK_HZ
+TARGET_HZ   = 2.00e6
+CODES       = 32
+CODE_BITS   = ["code0", "code1", "code2", "code3", "code4"]
+TRAN_COLUMNS = ["clk", "start", "integrate", "cross", "done"] + CODE_BITS
+
+
+def code_at(table, when, threshold):
+    bits = [edges.level_at(table["scale"], table[name], when) > threshold for name in CODE_BITS]
+    return sum(bit << index for index, bit in enumerate(bits))
+
+
+def calibration(table, vdd):
+    """Cycles, final code and each trial's count and decision from the transient."""
+    half = vdd / 2.0
+    time = table["scale"]
+    clock = edges.crossings(time, table["clk"], half)
+    starts = edges.crossings(time, table["start"], half)
+    done = edges.crossings(time, table["done"], half)
+    integrate_rises = edges.crossings(time, table["integrate"], half)
+    integrate_falls = edges.crossings(time, table["integrate"], half, rising=False)
+    cross_rises = edges.crossings(time, table["cross"], half)
+    if not starts:
+        raise WaveformError("start never rises")
+    if not done:
+        raise WaveformError("done never rises")
+    if not integrate_rises:
+        raise WaveformError("integrate never rises")
+
+    cycles = (done[0] - starts[0]) / CYCLE
+    counts = edges.trial_counts(clock, integrate_rises, integrate_falls, cross_rises)
+    codes = [code_at(table, rise + CYCLE - 12 / CLOCK_HZ, half) for rise in integrate_rises]
+    final = code_at(table, time[-1], half)
+    return cycles, final, counts, codes
+
+
+def filter_figures(folder, code):
+    table = read_table(os.path.join(folder, f"ac_code{code:02d}.txt"), ["gain_db"], min_rows=20)
+    freq, gain = table["scale"], table["gain_db"]
+    high, low = response.passband(freq, gain)
+    return response.cutoff(freq, gain), high, low, response.attenuation(freq, gain)
+
+
+def main():
+    try:
+        folder = run_folder()
+        vdd = env_float("SIGNOFF_VDD")
+        table = read_table(os.path.join(folder, "cal_tran.txt"), TRAN_COLUMNS, min_rows=100)
+        cycles, final, counts, codes = calibration(table, vdd)
+
+        cutoffs = [filter_figures(folder, code)[0] for code in range(CODES)]
+        ideal = min(range(CODES), key=lambda code: abs(cutoffs[code] - TARGET_HZ))
+        f3db, high, low, atten = filter_figures(folder, final)
+    except WaveformError as error:
+        fail(error)
+
+    for number, (count, code) in enumerate(zip(counts, codes), start=1):
+        print(f"count_cycle{number} = {255 if count is None else count}")
+        print(f"code_cycle{number} = {code}")
+    print(f"cycles = {cycles:.3f}")
+    print(f"final_code = {final}")
+    print(f"ideal_code = {ideal}")
+    print(f"code_error_lsb = {final - ideal}")
+    print(f"f3db_mhz = {f3db / 1e6:.4f}")
+    print(f"cutoff_error_pct = {100.0 * (f3db / TARGET_HZ - 1.0):.3f}")
+    print(f"passband_max_db = {high:.4f}")
+    print(f"passband_min_db = {low:.4f}")
+    print(f"atten_6mhz_db = {atten:.3f}")
+    print(f"f3db_code0_mhz = {cutoffs[0] / 1e6:.4f}")
+    print(f"f3db_code31_mhz = {cutoffs[-1] / 1e6:.4f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,167 @@
+# ============================================================================
+# test_measure.py  Tests of the measurement package
+# ============================================================================
+
+import math
+import os
+import subprocess
+import sys
+
+import numpy
+import pytest
+
+from measure import cal, edges, response, spectrum
+from measure.waveform import WaveformError, read_table
+
+CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+def case(name):
+    return os.path.join(CASES, name)
+
+
+# ----------------------------------------------------------------------------
+# AC response
+# ----------------------------------------------------------------------------
+
+def test_cutoff_of_known_first_order():
+    table = read_table(case("ac_first_order_1p234mhz.txt"), ["gain_db"])
+    found = response.cutoff(table["scale"], table["gain_db"])
+    assert found == pytest.approx(1.234e6 * math.sqrt(10 ** 0.3 - 1), rel=2e-3)
+
+
+def test_cutoff_catches_factor_of_two():
+    freq = [1e4 * 10 ** (k / 40) for k in range(150)]
+    low = [-10 * math.log10(1 + (f / 1e6) ** 2) for f in freq]
+    high = [-10 * math.log10(1 + (f / 2e6) ** 2) for f in freq]
+    assert response.cutoff(freq, high) / response.cutoff(freq, low) == pytest.approx(2.0, rel=1e-2)
+
+
+def test_cutoff_is_relative_to_the_low_frequency_gain():
+    freq = [1e4 * 10 ** (k / 40) for k in range(150)]
+    gain = [6.0 - 10 * math.log10(1 + (f / 1e6) ** 2) for f in freq]
+    assert response.cutoff(freq, gain) == pytest.approx(1e6 * math.sqrt(10 ** 0.3 - 1), rel=2e-3)
+
+
+def test_cutoff_fails_without_a_drop():
+    freq = [1e4, 1e5, 1e6]
+    with pytest.raises(WaveformError):
+        response.cutoff(freq, [0.0, -0.5, -1.0])
+
+
+@pytest.mark.parametrize("peak_first", [True, False])
+def test_passband_finds_highest_and_lowest_in_either_order(peak_first):
+    freq = [1e4 * 10 ** (k / 40) for k in range(150)]
+    bumps = [(3e5, 0.45), (9e5, -0.30)] if peak_first else [(3e5, -0.30), (9e5, 0.45)]
+    gain = [sum(h * math.exp(-(math.log(f / c) / 0.1) ** 2) for c, h in bumps) for f in freq]
+    high, low = response.passband(freq, gain)
+    assert high == pytest.approx(0.45, abs=0.01)
+    assert low == pytest.approx(-0.30, abs=0.01)
+
+
+def test_passband_ignores_the_stopband():
+    freq = [1e4 * 10 ** (k / 40) for k in range(150)]
+    gain = [-40.0 if f > 2e6 else 0.1 for f in freq]
+    assert response.passband(freq, gain) == pytest.approx((0.1, 0.1))
+
+
+def test_attenuation_is_positive_below_unity():
+    freq = [1e6, 5e6, 7e6]
+    assert response.attenuation(freq, [0.0, -30.0, -40.0]) == pytest.approx(
+        30.0 + 10.0 * math.log(6 / 5) / math.log(7 / 5), rel=1e-6)
+
+
+# ----------------------------------------------------------------------------
+# Crossings and counts
+# ----------------------------------------------------------------------------
+
+def test_crossings_rising_and_falling():
+    time = [0.0, 1.0, 2.0, 3.0]
+    value = [0.0, 2.0, 2.0, 0.0]
+    assert edges.crossings(time, value, 1.0) == pytest.approx([0.5])
+    assert edges.crossings(time, value, 1.0, rising=False) == pytest.approx([2.5])
+
+
+def test_counts_of_known_crossings():
+    table = read_table(case("cal_two_trials.txt"), cal.TRAN_COLUMNS)
+    cycles, final, counts, codes = cal.calibration(table, 1.8)
+    assert counts == [77, 78]
+    assert codes == [24, 20]
+    assert final == 20
+    assert cycles == pytest.approx(2.0, abs=0.02)
+
+
+def test_count_uses_rising_cross_only():
+    period = 1.0
+    clock = [k * period for k in range(200)]
+    counts = edges.trial_counts(clock, [16.01], [126.01], [16.01 + 40.5])
+    assert counts == [40]
+    assert edges.trial_counts(clock, [16.01], [126.01], []) == [None]
+
+
+def test_count_ignores_cross_outside_integrate():
+    clock = [float(k) for k in range(300)]
+    counts = edges.trial_counts(clock, [16.01, 144.01], [126.01, 254.01], [130.5, 144.01 + 60.2])
+    assert counts == [None, 60]
+
+
+# ----------------------------------------------------------------------------
+# Distortion
+# ----------------------------------------------------------------------------
+
+def test_thd_of_known_harmonics():
+    periods, points = 4, 256
+    t = numpy.arange(periods * points) / points
+    wave = (0.5 * numpy.sin(2 * numpy.pi * t) + 0.005 * numpy.sin(4 * numpy.pi * t)
+            + 0.0015811 * numpy.sin(6 * numpy.pi * t + 0.3))
+    expected = 20 * math.log10(math.hypot(0.01, 0.0031623))
+    assert spectrum.thd_db(wave, periods) == pytest.approx(expected, abs=0.05)
+    assert 2 * spectrum.amplitude(wave, periods) == pytest.approx(1.0, rel=1e-3)
+
+
+def test_thd_resampling_keeps_a_pure_tone_clean():
+    time = numpy.linspace(0.0, 30e-6, 20001)
+    wave = 0.5 * numpy.sin(2 * numpy.pi * 200e3 * time)
+    samples = spectrum.resample(time, wave, 5e-6, 4, 200e3, 256)
+    assert spectrum.thd_db(samples, 4) < -80
+
+
+def test_thd_window_must_fit():
+    time = numpy.linspace(0.0, 10e-6, 1001)
+    with pytest.raises(WaveformError):
+        spectrum.resample(time, numpy.zeros_like(time), 0.0, 4, 200e3, 256)
+
+
+# ----------------------------------------------------------------------------
+# Missing and garbled inputs
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name", ["ac_garbled.txt", "ac_nan.txt", "ac_truncated.txt",
+                                  "ac_wrong_column.txt", "no_such_file.txt"])
+def test_bad_tables_fail(name):
+    with pytest.raises(WaveformError):
+        read_table(case(name), ["gain_db"])
+
+
+def test_scale_must_rise(tmp_path):
+    path = tmp_path / "backwards.txt"
+    path.write_text("frequency gain_db\n2e4 0\n1e4 0\n")
+    with pytest.raises(WaveformError):
+        read_table(str(path), ["gain_db"])
+
+
+@pytest.mark.parametrize("module", ["measure.cal", "measure.thd"])
+def test_post_scripts_fail_on_an_empty_run(module, tmp_path):
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.8")
+    result = subprocess.run([sys.executable, "-m", module], cwd=ROOT, env=environment,
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert " = " not in result.stdout
+
+
+def test_post_script_fails_without_its_folder():
+    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    result = subprocess.run([sys.executable, "-m", "measure.cal"], cwd=ROOT, env=environment,
+                            capture_output=True, text=True)
+    assert result.returncode != 0
