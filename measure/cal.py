@@ -4,7 +4,7 @@
 
 import os
 
-from . import edges, response
+from . import bench, edges, response
 from .waveform import WaveformError, env_float, fail, read_table, run_folder
 
 CLOCK_HZ    = 26e6
@@ -45,7 +45,7 @@ def calibration(table, vdd):
 
 
 def filter_figures(folder, code):
-    table = read_table(os.path.join(folder, f"ac_code{code:02d}.txt"), ["gain_db"], min_rows=20)
+    table = read_table(os.path.join(folder, f"ac_code{code:02d}"), ["gain_db"], min_rows=20)
     freq, gain = table["scale"], table["gain_db"]
     high, low = response.passband(freq, gain)
     return response.cutoff(freq, gain), high, low, response.attenuation(freq, gain)
@@ -55,6 +55,8 @@ def main():
     try:
         folder = run_folder()
         vdd = env_float("SIGNOFF_VDD")
+        bench.run(os.path.join(bench.ROOT, "benches", "cal_timer.sp"), folder, "cal_timer")
+        bench.run(os.path.join(bench.ROOT, "benches", "cal_filter.sp"), folder, "cal_filter")
         table = read_table(os.path.join(folder, "cal_tran.txt"), TRAN_COLUMNS, min_rows=100)
         cycles, final, counts, codes = calibration(table, vdd)
 

@@ -20,7 +20,7 @@ def level_at(time, value, when):
         raise WaveformError(f"time {when:g} lies outside the waveform")
     for (t0, v0), (t1, v1) in zip(zip(time, value), zip(time[1:], value[1:])):
         if t0 <= when <= t1:
-            return v0 + (when - t0) * (v1 - v0) / (t1 - t0)
+            return v1 if t1 == t0 else v0 + (when - t0) * (v1 - v0) / (t1 - t0)
     raise WaveformError("time is not ordered")
 
 

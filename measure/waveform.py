@@ -15,7 +15,8 @@ def read_table(path, columns, min_rows=2):
     """Read a wrdata table written with wr_singlescale and wr_vecnames.
 
     Returns a dict of column name to list of floats. Every named column must be
-    present, every value finite, and the scale (first column) strictly rising.
+    present, every value finite, and the scale (first column) rising. A
+    transient may repeat a time point at a breakpoint, so equal steps pass.
     """
     if not os.path.isfile(path):
         raise WaveformError(f"{path}: missing")
@@ -45,8 +46,8 @@ def read_table(path, columns, min_rows=2):
 
     table = {name: [row[index] for row in rows] for index, name in enumerate(header)}
     scale = table[header[0]]
-    if any(later <= earlier for earlier, later in zip(scale, scale[1:])):
-        raise WaveformError(f"{path}: scale {header[0]} is not strictly rising")
+    if any(later < earlier for earlier, later in zip(scale, scale[1:])) or scale[-1] <= scale[0]:
+        raise WaveformError(f"{path}: scale {header[0]} is not rising")
     table["scale"] = scale
     return table
 

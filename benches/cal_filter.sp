@@ -1,0 +1,83 @@
+Costif calibration bench, filter at each code
+* ============================================================================
+* cal_filter.sp  Filter response at each bank code
+* ============================================================================
+
+.include ../circuits/filter.spice
+
+* ----------------------------------------------------------------------------
+* Supply, bias and common mode
+* ----------------------------------------------------------------------------
+vdd     vdd     0       {vdd}
+ibias   vdd     ibias   10u
+vtimer  timer_en  0     0
+
+xbias   ibias timer_en ib_f1 ib_f2 ib_f3 ib_ota ib_cmp vcm vdd 0  bias
+
+* Timer bias loads
+vload_ota  ib_ota  0  0.6
+vload_cmp  ib_cmp  0  0.6
+
+* ----------------------------------------------------------------------------
+* Filter in AC at each code, driven from vcm, ADC load
+* ----------------------------------------------------------------------------
+vsignal_p  signal_p  0  dc 0 ac  0.5
+vsignal_n  signal_n  0  dc 0 ac -0.5
+edrive_p   drive_p  signal_p  vcm 0  1
+edrive_n   drive_n  signal_n  vcm 0  1
+rsource_p  drive_p  inp   100
+rsource_n  drive_n  inn   100
+
+vfilter_code0  filter_code0_source  0  0
+vfilter_code1  filter_code1_source  0  0
+vfilter_code2  filter_code2_source  0  0
+vfilter_code3  filter_code3_source  0  0
+vfilter_code4  filter_code4_source  0  0
+rfilter_code0  filter_code0_source  filter_code0  100
+rfilter_code1  filter_code1_source  filter_code1  100
+rfilter_code2  filter_code2_source  filter_code2  100
+rfilter_code3  filter_code3_source  filter_code3  100
+rfilter_code4  filter_code4_source  filter_code4  100
+
+xfilter  inp inn outp outn vcm ib_f1 ib_f2 ib_f3
++        filter_code0 filter_code1 filter_code2 filter_code3 filter_code4 vdd 0  filter
+
+cload_p  outp  0     2p
+cload_n  outn  0     2p
+rload    outp  outn  20k
+
+* ----------------------------------------------------------------------------
+* Analyses
+* ----------------------------------------------------------------------------
+.control
+set wr_singlescale
+set wr_vecnames
+
+* The measurement script picks the final and ideal codes
+setplot const
+let supply = @vdd[dc]
+let code = 0
+while code < 32
+  let level0 = supply * (code - 2 * floor(code / 2))
+  let level1 = supply * (floor(code / 2) - 2 * floor(code / 4))
+  let level2 = supply * (floor(code / 4) - 2 * floor(code / 8))
+  let level3 = supply * (floor(code / 8) - 2 * floor(code / 16))
+  let level4 = supply * floor(code / 16)
+  alter vfilter_code0 dc = $&level0
+  alter vfilter_code1 dc = $&level1
+  alter vfilter_code2 dc = $&level2
+  alter vfilter_code3 dc = $&level3
+  alter vfilter_code4 dc = $&level4
+  ac dec 40 10k 20meg
+  let gain_db = db(v(outp) - v(outn))
+  if code < 10
+    wrdata ac_code0$&code gain_db
+  else
+    wrdata ac_code$&code gain_db
+  end
+  setplot const
+  let code = code + 1
+end
+.endc
+
+.end

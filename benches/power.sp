@@ -1,0 +1,60 @@
+Costif supply power bench
+* ============================================================================
+* power.sp  Supply power with the filter on and the timer off
+* ============================================================================
+
+.param vdd = 1.8
+
+.include ../circuits/costif.spice
+
+* ----------------------------------------------------------------------------
+* Supply and bias
+* ----------------------------------------------------------------------------
+* The bias source hangs on the supply, so the supply current includes it.
+vdd     vdd     0       {vdd}
+ibias   vdd     ibias   10u
+
+* ----------------------------------------------------------------------------
+* Quiet inputs at vcm, 100 ohm per side
+* ----------------------------------------------------------------------------
+edrive_p   drive_p  0  vcm 0  1
+edrive_n   drive_n  0  vcm 0  1
+rsource_p  drive_p  inp   100
+rsource_n  drive_n  inn   100
+
+* ----------------------------------------------------------------------------
+* Control pins: timer off, code 12, through 1 kohm
+* ----------------------------------------------------------------------------
+vlow     low   0  0
+vhigh    high  0  {vdd}
+rtimer_en   low   timer_en   1k
+rdischarge  low   discharge  1k
+rprecharge  low   precharge  1k
+rintegrate  low   integrate  1k
+rcode0      low   code0      1k
+rcode1      low   code1      1k
+rcode2      high  code2      1k
+rcode3      high  code3      1k
+rcode4      low   code4      1k
+
+xcostif  inp inn outp outn vcm ibias code0 code1 code2 code3 code4
++        timer_en discharge precharge integrate cross vdd 0  costif
+
+cload_p  outp  0     2p
+cload_n  outn  0     2p
+rload    outp  outn  20k
+ccross   cross 0     10f
+
+* ----------------------------------------------------------------------------
+* Analysis
+* ----------------------------------------------------------------------------
+* The current is averaged from a transient, after 3 us to settle.
+.control
+save i(vdd)
+tran 5n 5u
+meas tran supply_current avg i(vdd) from=3u to=5u
+let supply_mw = -supply_current * @vdd[dc] * 1e3
+print supply_mw
+.endc
+
+.end

@@ -1,0 +1,58 @@
+# ============================================================================
+# bench.py  Runs a project deck at the corner of a command bench
+# ============================================================================
+
+import os
+import re
+import subprocess
+
+from .waveform import WaveformError
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+# Simulator settings of every run: one thread, HSPICE-compatible scale for the kit
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+# ngspice reports many failures only in its log, with a zero exit status
+FAILURE = re.compile(r"error|warning|failed|singular|timestep too small|aborted", re.IGNORECASE)
+
+
+def compose(deck, header, netlist):
+    """The deck with the corner's header and cells, and its paths made absolute."""
+    folder = os.path.dirname(os.path.abspath(deck))
+    with open(deck) as handle:
+        lines = handle.read().splitlines()
+    body = []
+    for line in lines[1:]:
+        match = re.match(r"\s*\.include\s+(\S+)", line, re.IGNORECASE)
+        if match and not os.path.isabs(match.group(1)):
+            line = f".include {os.path.normpath(os.path.join(folder, match.group(1)))}"
+        body.append(line.replace("$ROOT", ROOT))
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + body) + "\n"
+
+
+def run(deck, folder, name):
+    """Run one deck in folder; a failed or noisy run raises WaveformError."""
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise WaveformError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write(SPICEINIT)
+    path = os.path.join(folder, f"{name}.sp")
+    with open(path, "w") as handle:
+        handle.write(compose(deck, header, netlist))
+    log = os.path.join(folder, f"{name}.log")
+    with open(log, "w") as output:
+        result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=output,
+                                stderr=subprocess.STDOUT)
+    with open(log) as handle:
+        failures = [line.strip() for line in handle if FAILURE.search(line)]
+    if result.returncode != 0 or failures:
+        raise WaveformError(f"{name}: ngspice exit {result.returncode}; "
+                            + "; ".join(failures[:3]))
