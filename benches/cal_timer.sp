@@ -54,7 +54,7 @@ xlogic  clk rst_n start cross done integrate precharge discharge timer_en
 set wr_singlescale
 set wr_vecnames
 save clk start integrate cross done code0 code1 code2 code3 code4
-tran 0.2n 25.5u
+tran 5n 25.5u
 wrdata cal_tran.txt clk start integrate cross done code0 code1 code2 code3 code4
 .endc
 

@@ -65,7 +65,7 @@ xlogic  clk rst_n start cross done integrate precharge discharge timer_en
 set wr_singlescale
 set wr_vecnames
 save outp outn done
-tran 2n 51.2u 31u 10n
+tran 10n 51.2u 31u 10n
 let out = v(outp) - v(outn)
 wrdata thd_tran.txt out
 .endc

@@ -63,10 +63,12 @@ xlogic  clk rst_n start cross done integrate precharge discharge timer_en
 * after that.
 .control
 save outp outn done code0 code1 code2 code3 code4 signal_p signal_n
-tran 0.5n 30u
+tran 5n 30u
+let out    = v(outp) - v(outn)
+let signal = v(signal_p) - v(signal_n)
 meas tran done_time when v(done)=0.9 rise=1
-meas tran out_pp    pp v(outp,outn)       from=28u to=30u
-meas tran in_pp     pp v(signal_p,signal_n) from=28u to=30u
+meas tran out_pp    pp out    from=28u to=30u
+meas tran in_pp     pp signal from=28u to=30u
 let supply = @vdd[dc]
 let final_code = floor((v(code0)[length(v(code0))-1] + 2 * v(code1)[length(v(code1))-1]
 +                + 4 * v(code2)[length(v(code2))-1] + 8 * v(code3)[length(v(code3))-1]

@@ -21,7 +21,10 @@ def code_at(table, when, threshold):
 
 
 def calibration(table, vdd):
-    """Cycles, final code and each trial's count and decision from the transient."""
+    """Cycles, final code and each trial's count and decision from the transient.
+
+    The cycles are those whose integrate phase ran between start and done.
+    """
     half = vdd / 2.0
     time = table["scale"]
     clock = edges.crossings(time, table["clk"], half)
@@ -37,7 +40,7 @@ def calibration(table, vdd):
     if not integrate_rises:
         raise WaveformError("integrate never rises")
 
-    cycles = (done[0] - starts[0]) / CYCLE
+    cycles = sum(1 for rise in integrate_rises if starts[0] < rise < done[0])
     counts = edges.trial_counts(clock, integrate_rises, integrate_falls, cross_rises)
     codes = [code_at(table, rise + CYCLE - 12 / CLOCK_HZ, half) for rise in integrate_rises]
     final = code_at(table, time[-1], half)
@@ -68,8 +71,9 @@ def main():
 
     for number, (count, code) in enumerate(zip(counts, codes), start=1):
         print(f"count_cycle{number} = {255 if count is None else count}")
+        print(f"kept_cycle{number} = {code >> max(5 - number, 0) & 1}")
         print(f"code_cycle{number} = {code}")
-    print(f"cycles = {cycles:.3f}")
+    print(f"cycles = {cycles}")
     print(f"final_code = {final}")
     print(f"ideal_code = {ideal}")
     print(f"code_error_lsb = {final - ideal}")

@@ -24,12 +24,13 @@ def level_at(time, value, when):
     raise WaveformError("time is not ordered")
 
 
-def trial_counts(clock_edges, integrate_rises, integrate_falls, cross_rises):
+def trial_counts(clock_edges, integrate_rises, integrate_falls, cross_rises, blind=7):
     """Count of each calibration trial, as the logic forms it.
 
     The count is the number of clock edges after the edge that launched integrate,
-    up to and including the last edge before cross rose. None marks a trial in
-    which cross never rose while integrate was high (saturated, slow).
+    up to and including the last edge before cross rose. The logic arms its
+    detector late, so a rise within `blind` periods of the launch is ignored.
+    None marks a trial in which cross never rose in its window (saturated, slow).
     """
     counts = []
     for start in integrate_rises:
@@ -40,7 +41,9 @@ def trial_counts(clock_edges, integrate_rises, integrate_falls, cross_rises):
         end = min([fall for fall in integrate_falls if fall > start], default=None)
         if end is None:
             raise WaveformError(f"integrate rising at {start:g} never falls")
-        rises = [rise for rise in cross_rises if start < rise <= end]
+        period = min(later - earlier for earlier, later in zip(clock_edges, clock_edges[1:]))
+        rises = [rise for rise in cross_rises
+                 if start < rise <= end and rise > launch_edge + blind * period]
         if not rises:
             counts.append(None)
             continue

@@ -89,7 +89,7 @@ def test_counts_of_known_crossings():
     assert counts == [77, 78]
     assert codes == [24, 20]
     assert final == 20
-    assert cycles == pytest.approx(2.0, abs=0.02)
+    assert cycles == 2
 
 
 def test_count_uses_rising_cross_only():
@@ -165,3 +165,9 @@ def test_post_script_fails_without_its_folder():
     result = subprocess.run([sys.executable, "-m", "measure.cal"], cwd=ROOT, env=environment,
                             capture_output=True, text=True)
     assert result.returncode != 0
+
+
+def test_count_ignores_a_glitch_before_arming():
+    clock = [float(k) for k in range(200)]
+    counts = edges.trial_counts(clock, [16.01], [126.01], [16.3, 16.01 + 77.4])
+    assert counts == [77]

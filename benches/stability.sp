@@ -1,0 +1,286 @@
+* stability.sp  Loop gain of each OTA in its integrator
+* ============================================================================
+* stability.sp  Loop gain of each OTA in its integrator
+* ============================================================================
+
+.include ../circuits/ota.spice
+.include ../circuits/bank.spice
+.include ../circuits/bias.spice
+.param vdd=1.8
+
+* ----------------------------------------------------------------------------
+* Integrators
+* ----------------------------------------------------------------------------
+* Each holds one OTA, its two banks, the resistors into its virtual grounds and
+* the resistors it drives, with the filter's values and wire loads. Resistors
+* that come from or go to another integrator end on middle, which stands for
+* that integrator's output or virtual ground. The amplifier inputs are ports of
+* their own, so the loop can be broken between them and the virtual grounds.
+* One res_high_po segment is 299.5 ohm of head plus 325.3 ohm/um of body.
+
+.subckt integrator1 groundp groundn inp inn outp outn ref ib code0 code1 code2 code3 code4 middle vdd vss
+xamplifier  inp      inn      outp     outn   ref  ib  vdd  vdd  vss  ota
+xbankp      groundp  outn     code0    code1  code2  code3  code4  vdd  vss  bank
+xbankn      groundn  outp     code0    code1  code2  code3  code4  vdd  vss  bank
+
+* Input, 9.9 kohm and the 100 ohm source
+rsourcep    middle   sourcep  100
+rsourcen    middle   sourcen  100
+xinputp     sourcep  groundp  vss  sky130_fd_pr__res_high_po  w=1.0  l=29.26
+xinputn     sourcen  groundn  vss  sky130_fd_pr__res_high_po  w=1.0  l=29.26
+
+* From INT2, 11.2 kohm
+xbackp      middle   groundp  vss  sky130_fd_pr__res_high_po  w=1.0  l=33.26
+xbackn      middle   groundn  vss  sky130_fd_pr__res_high_po  w=1.0  l=33.26
+
+* Loss, 20.0 kohm in two segments
+xlosspa     outn     lossp    vss  sky130_fd_pr__res_high_po  w=1.0  l=29.57
+xlosspb     lossp    groundp  vss  sky130_fd_pr__res_high_po  w=1.0  l=29.57
+xlossna     outp     lossn    vss  sky130_fd_pr__res_high_po  w=1.0  l=29.57
+xlossnb     lossn    groundn  vss  sky130_fd_pr__res_high_po  w=1.0  l=29.57
+
+* Into INT2, 24.5 kohm in two segments
+xforepa     outp     forep    vss  sky130_fd_pr__res_high_po  w=1.0  l=36.49
+xforepb     forep    middle   vss  sky130_fd_pr__res_high_po  w=1.0  l=36.49
+xforena     outn     foren    vss  sky130_fd_pr__res_high_po  w=1.0  l=36.49
+xforenb     foren    middle   vss  sky130_fd_pr__res_high_po  w=1.0  l=36.49
+
+cwiregroundp groundp vss  15f
+cwiregroundn groundn vss  15f
+cwireoutp   outp     vss  30f
+cwireoutn   outn     vss  30f
+.ends integrator1
+
+.subckt integrator2 groundp groundn inp inn outp outn ref ib code0 code1 code2 code3 code4 middle vdd vss
+xamplifier  inp      inn      outp     outn   ref  ib  vdd  vdd  vss  ota
+xbankp      groundp  outn     code0    code1  code2  code3  code4  vdd  vss  bank
+xbankn      groundn  outp     code0    code1  code2  code3  code4  vdd  vss  bank
+
+* From INT1 and from INT3, 24.5 kohm each in two segments
+xfirstpa    middle   firstp   vss  sky130_fd_pr__res_high_po  w=1.0  l=36.49
+xfirstpb    firstp   groundp  vss  sky130_fd_pr__res_high_po  w=1.0  l=36.49
+xfirstna    middle   firstn   vss  sky130_fd_pr__res_high_po  w=1.0  l=36.49
+xfirstnb    firstn   groundn  vss  sky130_fd_pr__res_high_po  w=1.0  l=36.49
+xthirdpa    middle   thirdp   vss  sky130_fd_pr__res_high_po  w=1.0  l=36.49
+xthirdpb    thirdp   groundp  vss  sky130_fd_pr__res_high_po  w=1.0  l=36.49
+xthirdna    middle   thirdn   vss  sky130_fd_pr__res_high_po  w=1.0  l=36.49
+xthirdnb    thirdn   groundn  vss  sky130_fd_pr__res_high_po  w=1.0  l=36.49
+
+* Into INT1 and into INT3, 11.2 kohm each
+xtofirstp   outp     middle   vss  sky130_fd_pr__res_high_po  w=1.0  l=33.26
+xtofirstn   outn     middle   vss  sky130_fd_pr__res_high_po  w=1.0  l=33.26
+xtothirdp   outp     middle   vss  sky130_fd_pr__res_high_po  w=1.0  l=33.26
+xtothirdn   outn     middle   vss  sky130_fd_pr__res_high_po  w=1.0  l=33.26
+
+cwiregroundp groundp vss  15f
+cwiregroundn groundn vss  15f
+cwireoutp   outp     vss  30f
+cwireoutn   outn     vss  30f
+.ends integrator2
+
+.subckt integrator3 groundp groundn inp inn outp outn ref ib code0 code1 code2 code3 code4 middle vdd vss
+xamplifier  inp      inn      outp     outn   ref  ib  vdd  vdd  vss  ota
+xbankp      groundp  outn     code0    code1  code2  code3  code4  vdd  vss  bank
+xbankn      groundn  outp     code0    code1  code2  code3  code4  vdd  vss  bank
+
+* From INT2, 11.2 kohm
+xbackp      middle   groundp  vss  sky130_fd_pr__res_high_po  w=1.0  l=33.26
+xbackn      middle   groundn  vss  sky130_fd_pr__res_high_po  w=1.0  l=33.26
+
+* Loss, 20.0 kohm in two segments
+xlosspa     outn     lossp    vss  sky130_fd_pr__res_high_po  w=1.0  l=29.57
+xlosspb     lossp    groundp  vss  sky130_fd_pr__res_high_po  w=1.0  l=29.57
+xlossna     outp     lossn    vss  sky130_fd_pr__res_high_po  w=1.0  l=29.57
+xlossnb     lossn    groundn  vss  sky130_fd_pr__res_high_po  w=1.0  l=29.57
+
+* Into INT2, 24.5 kohm in two segments
+xbackpa     outn     backp    vss  sky130_fd_pr__res_high_po  w=1.0  l=36.49
+xbackpb     backp    middle   vss  sky130_fd_pr__res_high_po  w=1.0  l=36.49
+xbackna     outp     backn    vss  sky130_fd_pr__res_high_po  w=1.0  l=36.49
+xbacknb     backn    middle   vss  sky130_fd_pr__res_high_po  w=1.0  l=36.49
+
+* ADC sampler and its driver
+cadcp       outp     vss      2p
+cadcn       outn     vss      2p
+radc        outp     outn     20k
+
+cwiregroundp groundp vss  15f
+cwiregroundn groundn vss  15f
+cwireoutp   outp     vss  40f
+cwireoutn   outn     vss  40f
+.ends integrator3
+
+* ----------------------------------------------------------------------------
+* Supply, bias and codes
+* ----------------------------------------------------------------------------
+vsupply     vdd      0        {vdd}
+vground     vss      0        0
+ireference  vdd      ibias    10u
+xbias       ibias    vdd      ib1  ib2  ib3  ib4  ib5  vcm  vdd  vss  bias
+
+* A second bias cell feeds the sixth amplifier
+isecond     vdd      ibias2   10u
+xsecond     ibias2   vdd      ib6  vdd  vdd  vdd  vdd  vcm2  vdd  vss  bias
+rhigh       high     vdd      100
+rlow        low      vss      100
+
+* The far ends read vcm through a low-pass, so they are AC ground while a test
+* signal sits on one amplifier's reference input.
+rquiet      vcm      quiet    1meg
+cquiet      quiet    vss      1u
+edriver     middle   0        quiet  0  1
+
+* ----------------------------------------------------------------------------
+* Cases, each with its loop break
+* ----------------------------------------------------------------------------
+* A 0 V source between each virtual ground and its amplifier input carries the
+* test voltage; a current source into the amplifier input carries the test
+* current. The reference source feeds the common-mode test.
+
+xint1_c0    int1_c0_gp  int1_c0_gn  int1_c0_ip  int1_c0_in  int1_c0_op  int1_c0_on  int1_c0_ref  ib1  low   low   low   low   low   middle  vdd  vss  integrator1
+xint1_c31   int1_c31_gp int1_c31_gn int1_c31_ip int1_c31_in int1_c31_op int1_c31_on int1_c31_ref ib2  high  high  high  high  high  middle  vdd  vss  integrator1
+xint2_c0    int2_c0_gp  int2_c0_gn  int2_c0_ip  int2_c0_in  int2_c0_op  int2_c0_on  int2_c0_ref  ib3  low   low   low   low   low   middle  vdd  vss  integrator2
+xint2_c31   int2_c31_gp int2_c31_gn int2_c31_ip int2_c31_in int2_c31_op int2_c31_on int2_c31_ref ib4  high  high  high  high  high  middle  vdd  vss  integrator2
+xint3_c0    int3_c0_gp  int3_c0_gn  int3_c0_ip  int3_c0_in  int3_c0_op  int3_c0_on  int3_c0_ref  ib5  low   low   low   low   low   middle  vdd  vss  integrator3
+xint3_c31   int3_c31_gp int3_c31_gn int3_c31_ip int3_c31_in int3_c31_op int3_c31_on int3_c31_ref ib6  high  high  high  high  high  middle  vdd  vss  integrator3
+
+vbreak_int1_c0_p   int1_c0_gp   int1_c0_ip   dc 0  ac 0
+vbreak_int1_c0_n   int1_c0_gn   int1_c0_in   dc 0  ac 0
+iinject_int1_c0_p  0            int1_c0_ip   dc 0  ac 0
+iinject_int1_c0_n  0            int1_c0_in   dc 0  ac 0
+vref_int1_c0       vcm          int1_c0_ref  dc 0  ac 0
+
+vbreak_int1_c31_p  int1_c31_gp  int1_c31_ip  dc 0  ac 0
+vbreak_int1_c31_n  int1_c31_gn  int1_c31_in  dc 0  ac 0
+iinject_int1_c31_p 0            int1_c31_ip  dc 0  ac 0
+iinject_int1_c31_n 0            int1_c31_in  dc 0  ac 0
+vref_int1_c31      vcm          int1_c31_ref dc 0  ac 0
+
+vbreak_int2_c0_p   int2_c0_gp   int2_c0_ip   dc 0  ac 0
+vbreak_int2_c0_n   int2_c0_gn   int2_c0_in   dc 0  ac 0
+iinject_int2_c0_p  0            int2_c0_ip   dc 0  ac 0
+iinject_int2_c0_n  0            int2_c0_in   dc 0  ac 0
+vref_int2_c0       vcm          int2_c0_ref  dc 0  ac 0
+
+vbreak_int2_c31_p  int2_c31_gp  int2_c31_ip  dc 0  ac 0
+vbreak_int2_c31_n  int2_c31_gn  int2_c31_in  dc 0  ac 0
+iinject_int2_c31_p 0            int2_c31_ip  dc 0  ac 0
+iinject_int2_c31_n 0            int2_c31_in  dc 0  ac 0
+vref_int2_c31      vcm          int2_c31_ref dc 0  ac 0
+
+vbreak_int3_c0_p   int3_c0_gp   int3_c0_ip   dc 0  ac 0
+vbreak_int3_c0_n   int3_c0_gn   int3_c0_in   dc 0  ac 0
+iinject_int3_c0_p  0            int3_c0_ip   dc 0  ac 0
+iinject_int3_c0_n  0            int3_c0_in   dc 0  ac 0
+vref_int3_c0       vcm          int3_c0_ref  dc 0  ac 0
+
+vbreak_int3_c31_p  int3_c31_gp  int3_c31_ip  dc 0  ac 0
+vbreak_int3_c31_n  int3_c31_gn  int3_c31_in  dc 0  ac 0
+iinject_int3_c31_p 0            int3_c31_ip  dc 0  ac 0
+iinject_int3_c31_n 0            int3_c31_in  dc 0  ac 0
+vref_int3_c31      vcm          int3_c31_ref dc 0  ac 0
+
+.control
+set num_threads=1
+set cases = ( int1_c0 int1_c31 int2_c0 int2_c31 int3_c0 int3_c31 )
+op
+
+* ----------------------------------------------------------------------------
+* Differential loop, Tian's method
+* ----------------------------------------------------------------------------
+* Voltage test: Tv = -(return)/(forward) voltage, differential
+foreach c $cases
+  alter vbreak_{$c}_p acmag=0.5
+  alter vbreak_{$c}_n acmag=-0.5
+end
+ac dec 40 1k 2g
+foreach c $cases
+  let tv_{$c} = -(v({$c}_gp) - v({$c}_gn))/(v({$c}_ip) - v({$c}_in))
+end
+set voltagerun = $curplot
+foreach c $cases
+  alter vbreak_{$c}_p acmag=0
+  alter vbreak_{$c}_n acmag=0
+  alter iinject_{$c}_p acmag=0.5
+  alter iinject_{$c}_n acmag=-0.5
+end
+
+* Current test: Ti = returned over forward current, differential
+ac dec 40 1k 2g
+set currentrun = $curplot
+foreach c $cases
+  let returned = i(vbreak_{$c}_p) - i(vbreak_{$c}_n)
+  let ti_{$c} = returned/(1 + returned)
+  let tv_{$c} = {$voltagerun}.tv_{$c}
+  let t_{$c} = (tv_{$c}*ti_{$c} - 1)/(tv_{$c} + ti_{$c} + 2)
+  let dmdb_{$c} = db(t_{$c})
+  let dmdeg_{$c} = 180/pi*cph(t_{$c})
+end
+
+* ----------------------------------------------------------------------------
+* Common-mode loop
+* ----------------------------------------------------------------------------
+* The common-mode loop closes inside the cell, so no source can be placed in
+* series with it. Its return ratio is read at the error amplifier instead, whose
+* two inputs are symmetric: with the test signal on the reference input alone,
+* T = sense/(reference - sense).
+foreach c $cases
+  alter iinject_{$c}_p acmag=0
+  alter iinject_{$c}_n acmag=0
+  alter vref_{$c} acmag=1
+end
+ac dec 40 1k 2g
+foreach c $cases
+  let tc_{$c} = v(x{$c}.xamplifier.sense)/(v({$c}_ref) - v(x{$c}.xamplifier.sense))
+  let cmdb_{$c} = db(tc_{$c})
+  let cmdeg_{$c} = 180/pi*cph(tc_{$c})
+  let dmdb_{$c} = {$currentrun}.dmdb_{$c}
+  let dmdeg_{$c} = {$currentrun}.dmdeg_{$c}
+end
+
+* ----------------------------------------------------------------------------
+* Phase margins
+* ----------------------------------------------------------------------------
+let dm_worst = 1000
+let cm_worst = 1000
+let missing  = 0
+foreach c $cases
+  let dm_hz = 0
+  let cm_hz = 0
+  meas ac dm_hz when dmdb_{$c}=0 fall=1
+  meas ac cm_hz when cmdb_{$c}=0 fall=1
+  if dm_hz gt 0
+    let dm_deg = 0
+    meas ac dm_deg find dmdeg_{$c} at=dm_hz
+    let margin = 180 + dm_deg
+    let dm_pm_{$c} = margin
+    let dm_fc_mhz_{$c} = dm_hz/1e6
+    print dm_pm_{$c} dm_fc_mhz_{$c}
+    if margin lt dm_worst
+      let dm_worst = margin
+    end
+  else
+    let missing = missing + 1
+  end
+  if cm_hz gt 0
+    let cm_deg = 0
+    meas ac cm_deg find cmdeg_{$c} at=cm_hz
+    let margin = 180 + cm_deg
+    let cm_pm_{$c} = margin
+    let cm_fc_mhz_{$c} = cm_hz/1e6
+    print cm_pm_{$c} cm_fc_mhz_{$c}
+    if margin lt cm_worst
+      let cm_worst = margin
+    end
+  else
+    let missing = missing + 1
+  end
+end
+if missing eq 0
+  let dm_pm_deg = dm_worst
+  let cm_pm_deg = cm_worst
+  print dm_pm_deg cm_pm_deg
+end
+.endc
+
+.end
