@@ -114,6 +114,38 @@ xcrossn2        cross          late_bar       vss            vss    sky130_fd_pr
 xcrossn3        cross          integrate_bar  vss            vss    sky130_fd_pr__nfet_01v8  w=0.42  l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 
 * ----------------------------------------------------------------------------
+* Start-up boost
+* ----------------------------------------------------------------------------
+* The OTA's mirror gates hold about 18 pF and start at vdd, and 10 uA alone
+* takes 1.5 us to bias them. An extra sink on ib_ota for about 140 ns after
+* en rises brings the OTA up inside the first discharge.
+* A longer or stronger boost overcharges the OTA's fold sink gate. At ss,
+* -40 C the outputs then rise until the input pair runs out of headroom, and
+* in unity gain they stay high, so the boost stops short of full bias.
+
+* Delay, reset through the PMOS while off. An RC delay stretches at high
+* resistance and cold, where the OTA also needs the longer boost.
+xsettlingreset  settling       on             vdd            vdd    sky130_fd_pr__pfet_01v8  w=0.84  l=0.15 nf=1  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xsettlingdelay1 settling       settling1      vss            sky130_fd_pr__res_high_po  w=1.0  l=122
+xsettlingdelay2 settling1      settling2      vss            sky130_fd_pr__res_high_po  w=1.0  l=122
+xsettlingdelay3 settling2      settling3      vss            sky130_fd_pr__res_high_po  w=1.0  l=122
+xsettlingdelay4 settling3      settling_drain vss            sky130_fd_pr__res_high_po  w=1.0  l=122
+xsettlingswitch settling_drain on             vss            vss    sky130_fd_pr__nfet_01v8  w=0.42  l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xsettlingcap    settling       vss            sky130_fd_pr__cap_mim_m3_1  w=24  l=24
+xsettledp       settled        settling       vdd            vdd    sky130_fd_pr__pfet_01v8  w=0.84  l=0.15 nf=1  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xsettledn       settled        settling       vss            vss    sky130_fd_pr__nfet_01v8  w=0.42  l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+
+* Boost while on and not yet settled
+xboostp1        boost_upper    off            vdd            vdd    sky130_fd_pr__pfet_01v8  w=1.68  l=0.15 nf=1  ad=0.4872 as=0.4872 pd=3.94   ps=3.94
+xboostp2        boost          settled        boost_upper    vdd    sky130_fd_pr__pfet_01v8  w=1.68  l=0.15 nf=1  ad=0.4872 as=0.4872 pd=3.94   ps=3.94
+xboostn1        boost          off            vss            vss    sky130_fd_pr__nfet_01v8  w=0.42  l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xboostn2        boost          settled        vss            vss    sky130_fd_pr__nfet_01v8  w=0.42  l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+
+* Sink, 12 kohm, 45 to 80 uA at tt
+xboostload      ib_ota         boost_drain    vss            sky130_fd_pr__res_high_po  w=1.0  l=36
+xboostsink      boost_drain    boost          vss            vss    sky130_fd_pr__nfet_01v8  w=4     l=0.15 nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
+
+* ----------------------------------------------------------------------------
 * Amplifiers
 * ----------------------------------------------------------------------------
 * The comparator reads the output plates, which hold the taps through
@@ -126,13 +158,18 @@ xcomparator     platen         platep         decision       ib_cmp         on  
 * ----------------------------------------------------------------------------
 * Taps at vdd/2 and vdd/6 from six 2 kohm units. At most 3 kohm of source
 * resistance, so even the code-31 array settles well inside precharge.
+* The match resistor gives the low tap the high tap's 3 kohm. After start-up
+* the OTA's bias still drifts through the first precharge and moves both
+* virtual grounds; with equal source resistance both plates follow alike and
+* the stored difference stays at Vr.
 xheadp          divider        off            vdd            vdd    sky130_fd_pr__pfet_01v8  w=8     l=0.15 nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16
 xdivider1       divider        divider1       vss            sky130_fd_pr__res_high_po  w=1.0  l=4.98
 xdivider2       divider1       divider2       vss            sky130_fd_pr__res_high_po  w=1.0  l=4.98
 xdivider3       divider2       taphigh        vss            sky130_fd_pr__res_high_po  w=1.0  l=4.98
 xdivider4       taphigh        divider4       vss            sky130_fd_pr__res_high_po  w=1.0  l=4.98
-xdivider5       divider4       taplow         vss            sky130_fd_pr__res_high_po  w=1.0  l=4.98
-xdivider6       taplow         vss            vss            sky130_fd_pr__res_high_po  w=1.0  l=4.98
+xdivider5       divider4       divider5       vss            sky130_fd_pr__res_high_po  w=1.0  l=4.98
+xdivider6       divider5       vss            vss            sky130_fd_pr__res_high_po  w=1.0  l=4.98
+xtapmatch       divider5       taplow         vss            sky130_fd_pr__res_high_po  w=1.0  l=3.3
 
 * ----------------------------------------------------------------------------
 * Timer resistors
