@@ -57,7 +57,7 @@ set wr_vecnames
 setplot const
 let supply = @vdd[dc]
 let code = 0
-while code < 32
+while code lt 32
   let level0 = supply * (code - 2 * floor(code / 2))
   let level1 = supply * (floor(code / 2) - 2 * floor(code / 4))
   let level2 = supply * (floor(code / 4) - 2 * floor(code / 8))
@@ -70,7 +70,7 @@ while code < 32
   alter vfilter_code4 dc = $&level4
   ac dec 40 10k 20meg
   let gain_db = db(v(outp) - v(outn))
-  if code < 10
+  if code lt 10
     wrdata ac_code0$&code gain_db
   else
     wrdata ac_code$&code gain_db

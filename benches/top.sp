@@ -73,7 +73,7 @@ let supply = @vdd[dc]
 let final_code = floor((v(code0)[length(v(code0))-1] + 2 * v(code1)[length(v(code1))-1]
 +                + 4 * v(code2)[length(v(code2))-1] + 8 * v(code3)[length(v(code3))-1]
 +                + 16 * v(code4)[length(v(code4))-1]) / supply + 0.5)
-if done_time < 26u
+if done_time lt 26u
   let gain_fc_db = db(out_pp / in_pp)
   print final_code
   print gain_fc_db

@@ -32,3 +32,132 @@ port counts no longer matched, and the run was void. libvvp cannot be
 restarted inside one process. The cal bench is therefore two runs at the same
 corner and sample: the calibration transient, and the filter's AC response at
 every code.
+
+1.4 Cycle count read from the start pin
+---------------------------------------
+
+The cal bench first reported 5.005 cycles, from the start pin's edge to done.
+The start pin is sampled on the next clock edge, so the figure carried part of
+a period of input latency that is no calibration cycle. The bench now counts
+the calibration cycles whose integrate phase ran between start and done.
+
+2. OTA
+======
+
+2.1 Pair headroom at the slow corner
+------------------------------------
+
+At ss, -40 C, 1.7 V a pfet_01v8 of 0.35 um or longer needs a source-gate
+voltage of 1.15 to 1.2 V, so with its gates at vdd/3 its source would sit at
+1.61 to 1.70 V, against the 1.45 V that the plan allows. The pair is 0.18 um
+long and 1100 um wide, which draws on the short channel's lower threshold
+(1.425 V at ss), and folds into NMOS cascodes.
+
+2.2 OTA drew 0.12 mA
+--------------------
+
+A PMOS switch on the ib pin passed about 0.78 V with its source-gate voltage
+below threshold, so the pin fell to 10 mV. It is an NMOS switch driven by the
+enable.
+
+2.3 Output common mode 32 mV off
+--------------------------------
+
+The CMFB mirror's diode and the fold sinks had different drain voltages. The
+diodes are cascoded so that they copy the fold node's voltage.
+
+2.4 Common-mode margin 43 deg at ff
+-----------------------------------
+
+The CMFB gate drove every fold sink, which put a pole near 60 MHz. Large fixed
+sinks now carry most of the current and the CMFB trims a 20 uA share.
+
+2.5 All-high latch at ss
+------------------------
+
+At ss the operating point settled with every output high. The first steering
+devices (1/200 of the pair) pushed the tail into triode. The steering pair is
+1/25 of the input pair and the CMFB share is larger.
+
+2.6 Input noise 15 to 18 nV/rtHz
+--------------------------------
+
+The fold sinks and loads dominated. The tail is 150 uA instead of 100 uA and
+the sinks are 8 um by 4 um.
+
+2.7 Differential margin 61 deg at ss, low passives
+--------------------------------------------------
+
+The nulling resistor and the output gate's capacitance formed a third pole.
+The output NMOS is 40 um by 0.2 um, which gives 71.6 deg.
+
+2.8 Loop gain read at 0 dB up to 250 MHz
+----------------------------------------
+
+Current through the bank fed forward to the output, so a gain read in the
+closed loop hid the OTA. The stability bench breaks each loop between the
+virtual ground and the OTA input.
+
+3. Comparator and timer core
+============================
+
+3.1 Comparator delay 71 ns
+--------------------------
+
+A five-transistor stage with a common-source stage sat at a rail before the
+crossing and recovered only on the ramp's current. The first stage is a
+low-gain linear stage (diode loads, half their size cross-coupled) that feeds
+the gain stages. The delay is 10.8 to 12.7 ns over the corners.
+
+3.2 Comparator offset 3.9 mV
+----------------------------
+
+The slicer's threshold sat off the balance point, and a 0.5 um PMOS mirror
+was forced near weak inversion by headroom. A 15 kohm poly-loaded second
+stage and an NMOS-pair third stage replace them.
+
+3.3 Drive switch at the tap end
+-------------------------------
+
+A 20 um transmission gate at vdd/2, 1.7 V, -40 C was 2.4 kohm, because the
+PMOS is off and the NMOS barely on. The resistor stays on its tap and is
+switched at its virtual-ground end (to vcm outside integrate), which also
+keeps its own capacitance out of the ramp. The tap precharge switch is an
+80 um NMOS.
+
+3.4 MIM delay capacitors read as C elements
+-------------------------------------------
+
+Delay capacitors named with a leading c were read by plain ngspice as C
+elements; signoff prefixes the kit's subcircuits with x, so its runs hid the
+slip. They are named with a leading x.
+
+3.5 First calibration cycle wrong
+---------------------------------
+
+In the cal bench the first trial crossed at about 50 periods instead of 84.5
+(code 16, tt), while later cycles were right. The OTA's bias gate (about
+18 pF) and fold-sink gate (about 7 pF) start from off and charge from 10 uA
+alone, so the OTA stayed collapsed into integrate. The timer bench had run
+with the timer enabled from time zero and missed it. A one-shot sink on
+ib_ota (12 kohm through an NMOS, about 140 ns at tt and 180 ns at ss) now
+brings the OTA up by period 6.5 (tt), 8.5 (ss) and 5.5 (ff), and a 1.4 kohm
+resistor in the vdd/6 tap makes both taps 3 kohm, so the remaining
+common-mode drift moves both plates alike. The timer bench enables the timer
+with its first discharge. The first cycle now matches the settled one within
+0.032 period.
+
+4. Bank and filter
+==================
+
+4.1 Floating plates of off units
+--------------------------------
+
+An off unit's top plate floats and the output swing could drive it below vss.
+A small transmission gate holds an off unit's plate at the output side.
+
+4.2 Comparisons read as redirection
+-----------------------------------
+
+In an ngspice control block, < and > inside let and if are read as file
+redirection, which voided a measure. The benches use lt and gt.

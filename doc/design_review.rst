@@ -1,0 +1,197 @@
+=============
+Design review
+=============
+
+The plan of Costif was reviewed before any circuit existed, from the
+specification and the plan alone. The reviewers worked concrete cases through
+it and reported each fault with its failing case. A second reading of the plan
+and the specification added two cases (section 3). This table keeps each
+finding, its fix and the test or run that covers it, with the result that the
+first cut reached. No limit was eased.
+
+Runs are named as in the README's table of runs. Run S1 is the whole
+``signoff run signoff/costif.toml`` on the schematic; "logic bench" is the
+Icarus testbench ``benches/costif_cal_tb.sv`` (``make logic-bench``), which
+S1 also runs. A run marked *scratch* was made once outside the repository's
+benches, and its deck is not kept.
+
+1. Serious findings
+===================
+
+The table below lists the serious findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 22 22 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Result
+   * - 1
+     - The timer's half unit sat on the wrong side, so the search rounded down
+       (code 11 at tt, code 0 at high passives and 105 C).
+     - serious
+     - The timer array holds 29.5 fixed units, and a trial is kept when its
+       count is below target.
+     - Logic bench sweep of 62 crossing times over 30.25 to 60.75 bank units;
+       cal bench at tt (row calibration_code); crossing run at high passives,
+       105 C.
+     - Sweep: every case returns the nearest code. Cal at tt in S1: final
+       code 12, ideal code 12, code error 0. The crossing run is not yet run.
+   * - 2
+     - The timer OTA's offset counted twice, and the offset budget did not
+       close.
+     - serious
+     - The OTA is held in unity gain through discharge and precharge, Vr is
+       vdd/3, and the budget adds random terms as a 3-sigma root-sum-square.
+     - Row cutoff_mismatch (10 fixed seeds at tt); a 100-sample timer_core
+       mismatch run outside CI.
+     - S1: 10 samples from 1.9947 to 2.0035 MHz (within 0.3 %). The
+       100-sample run is not yet run.
+   * - 3
+     - A late or missing crossing was taken as the next cycle's crossing
+       (code 8 against 3, and 8 against 1).
+     - serious
+     - Integrate runs in periods 16 to 125, the detector is armed late, only
+       an armed rise inside integrate stops the count, and timer_core gates
+       cross with integrate.
+     - Logic bench cases: cross rising at 125.9, 126.5 and 127.5 periods, a
+       saturated trial then a rise in discharge, a pulse and an unknown value
+       in discharge; cal bench at ss_1v70_m40c printing each cycle.
+     - Logic bench: every case returns the clean code with no unknown
+       output. S1 at ss_1v70_m40c: counts 106, 86, 77, 82, 79, codes 8, 4,
+       6, 5, 4, final 4, ideal 4.
+   * - 4
+     - With vcm at vdd/2 the bank switches and an NMOS pair had no headroom
+       at ss, -40 C, 1.7 V (cut-off 3 to 6 % low).
+     - serious
+     - vcm = vdd/3, a PMOS pair in its own well, NMOS bank switches, MSB
+       switch Ron times C at most 1 ns.
+     - OTA bench (pair source voltage) and bank bench (MSB Ron times C) at
+       ss_1v70_m40c; filter with real and with ideal switches at the
+       low-passive, ss, -40 C crossing.
+     - Pair source 1.425 V against 1.45 V; MSB 0.587 ns against 1 ns.
+       Real against ideal switches, code 31 at ss_1v70_m40c (scratch):
+       -0.27 % against 0.5 %. The low-passive crossing itself is not yet
+       run.
+   * - 5
+     - The timer OTA was open-loop in precharge and reconnected while
+       saturated, kicking the virtual grounds.
+     - serious
+     - Unity gain through precharge, and break-before-make phase switching
+       inside timer_core.
+     - Timer bench (differential output at period 15.9 against -Vr, first
+       and settled crossing); cutoff_mismatch row.
+     - Timer bench: precharge error below 0.03 % at all three corners, first
+       cycle within 0.032 period of the settled crossing. The probe of the
+       virtual grounds after period 16 with a fixed mismatch seed is not yet
+       run.
+   * - 6
+     - Centring the filter's OTA shift in Ra was undone by the calibration.
+     - serious
+     - The typical OTA shift, comparator delay and resistor delay are
+       absorbed in the timer's resistor ratio (20.15 Ra).
+     - Cal bench at tt: cut-off within 0.3 % of 2.00 MHz plus quantization.
+     - S1 at tt: 1.9992 MHz, -0.04 %.
+   * - 7
+     - The model bench could not form its figure, because benches share no
+       results.
+     - serious
+     - The model bench runs its own transistor calibration.
+     - Model bench at every corner.
+     - Not built; listed as pending.
+
+2. Minor findings
+=================
+
+The table below lists the minor findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 24 24 22
+
+   * - No.
+     - Failing case
+     - Fix
+     - Covering test or run
+     - Result
+   * - 1
+     - The OTA load was understated (INT3 drives 5.2 kohm and 2 pF per
+       side).
+     - Benches load each OTA in place.
+     - Stability bench, each OTA in its integrator at codes 0 and 31.
+     - S1: differential margin at least 75.3 deg, common mode at least
+       70.5 deg.
+   * - 2
+     - The timer resistor's own capacitance grows with its width.
+     - 1.0 um units, and the delay absorbed in the ratio.
+     - timer_core crossing with and without the resistor's parasitic, then
+       extracted.
+     - Not yet run. The resistor is switched at its virtual-ground end, so
+       its tap end never moves.
+   * - 3
+     - The integrate drive could be wired so that the ramp diverges.
+     - Each input resistor is driven from the tap that its own side's
+       output plate held.
+     - timer_core crossing at code 12 within 78 plus or minus 1 period.
+     - Timer bench at tt: 77.06 periods.
+   * - 4
+     - The fast corner narrows the poly, so RC spans 0.70 to 1.37.
+     - Crossing runs at both passive extremes.
+     - Crossing runs reporting the final code.
+     - Filter AC at code 0 (ff, high passives, 105 C) gives 2.047 MHz and at
+       code 31 (ss, low passives, -40 C) 1.921 MHz (scratch), so the range
+       covers both. The calibrated crossing runs are not yet run.
+   * - 5
+     - Targets of 110 and above could not be measured.
+     - Targets 60 to 100 are the stated range; the code saturates outside.
+     - Logic bench with targets 40, 78, 100, 110 and 200.
+     - Codes 0, 12, 24, 29 and 29, each equal to the rule's reference.
+   * - 6
+     - The timer had no warm-up allowance.
+     - It settles within the first discharge and precharge (0.6 us).
+     - Timer bench with en rising with the first discharge.
+     - First cycle within 0.032 period of the settled crossing at all three
+       corners, after the start-up fix in the design notes.
+   * - 7
+     - The Vr divider could leave the precharge short.
+     - At most 5 kohm source resistance.
+     - Timer bench, differential output at period 15.9 within 0.1 % of -Vr.
+     - Below 0.03 % at all three corners.
+
+3. Second reading
+=================
+
+The table below lists the cases found on a second reading of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 24 24 22
+
+   * - No.
+     - Failing case
+     - Fix
+     - Covering test or run
+     - Result
+   * - 1
+     - With the inputs first held at vdd, the PMOS pairs cut off and the
+       filter can latch with every output high; a start-up row measured
+       against the final value would pass it.
+     - A steering pair on vcm sends the OTA's tail into the first-stage
+       outputs when both inputs sit far above vcm, so the output stage pulls
+       down with the pair off.
+     - Start-up bench: supply ramp with the inputs held at vdd until 2 us,
+       settling measured against vdd/3.
+     - S1: 1.12 to 1.14 us at all three corners.
+   * - 2
+     - The arming check sampled cross before integrate began, so it could
+       never reject a comparator left high by its offset.
+     - The detector arms on a low synchronised cross at period 24 and takes
+       only edges after it.
+     - Logic bench with cross high at the start of integrate, and high from
+       precharge.
+     - Both return the nearest code. The arming at period 17 fails both
+       (checked once on a copy of the logic).
