@@ -6,7 +6,7 @@ BUILD    := build
 IVERILOG := iverilog -g2012
 VVP      := vvp -n
 
-.PHONY: all logic logic-bench test signoff clean
+.PHONY: all logic logic-bench test signoff plots crossing clean
 
 all: logic
 
@@ -42,3 +42,17 @@ $(BUILD):
 
 clean:
 	rm -rf $(BUILD)
+
+# ----------------------------------------------------------------------------
+# Plots, from a finished sign-off run (needs matplotlib)
+# ----------------------------------------------------------------------------
+RUN ?= build/signoff/costif
+
+plots:
+	python3 -m measure.plot_response $(RUN) doc/plots/response.png
+
+# ----------------------------------------------------------------------------
+# Crossing runs, outside CI
+# ----------------------------------------------------------------------------
+crossing: logic
+	signoff sim benches/crossing.toml cal --samples 0 --out $(BUILD)/crossing -j 4

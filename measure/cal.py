@@ -11,6 +11,7 @@ CLOCK_HZ    = 26e6
 CYCLE       = 128 / CLOCK_HZ
 TARGET_HZ   = 2.00e6
 CODES       = 32
+RESET_CODE  = 16
 CODE_BITS   = ["code0", "code1", "code2", "code3", "code4"]
 TRAN_COLUMNS = ["clk", "start", "integrate", "cross", "done"] + CODE_BITS
 
@@ -82,6 +83,7 @@ def main():
     print(f"passband_max_db = {high:.4f}")
     print(f"passband_min_db = {low:.4f}")
     print(f"atten_6mhz_db = {atten:.3f}")
+    print(f"f3db_reset_mhz = {cutoffs[RESET_CODE] / 1e6:.4f}")
     print(f"f3db_code0_mhz = {cutoffs[0] / 1e6:.4f}")
     print(f"f3db_code31_mhz = {cutoffs[-1] / 1e6:.4f}")
 
