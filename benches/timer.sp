@@ -59,6 +59,7 @@ ccross      cross            0                10f
 .control
 set num_threads=1
 save v(vdd) v(integrate) v(cross) i(vsupply) v(xtimer.platen) v(xtimer.platep) v(xtimer.taphigh) v(xtimer.taplow)
++    v(vcm) v(xtimer.vgp) v(xtimer.vgn) v(xtimer.outp) v(xtimer.outn)
 tran 0.5n 9.77u 0 1n
 
 let half       = v(vdd)[0]/2
@@ -118,6 +119,23 @@ meas tran reference find taps at=$&precharged
 if reference > 0
   let precharge_error_pct = 100*(plate_difference + reference)/reference
   print precharge_error_pct
+end
+
+* Unity gain at period 15, and the virtual grounds' kick after integrate rises
+let unity_at   = lead + 15*period
+let unity_diff = v(xtimer.outp) - v(xtimer.outn)
+let unity_out  = 0
+meas tran unity_out find unity_diff at=$&unity_at
+let unity_out_mv = unity_out*1e3
+print unity_out_mv
+if start > 0
+  let kick_end = start + 3*period
+  let kick_plus  = abs(v(xtimer.vgp) - v(vcm))
+  let kick_minus = abs(v(xtimer.vgn) - v(vcm))
+  meas tran kick_plus_max  max kick_plus  from=$&start to=$&kick_end
+  meas tran kick_minus_max max kick_minus from=$&start to=$&kick_end
+  let kick_mv = 1e3*max(kick_plus_max, kick_minus_max)
+  print kick_mv
 end
 
 * Timer supply during the first integrate

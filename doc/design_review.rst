@@ -40,7 +40,8 @@ The table below lists the serious findings.
        cal bench at tt (row calibration_code); crossing run at high passives,
        105 C.
      - Sweep: every case returns the nearest code. Cal at tt in S1: final
-       code 12, ideal code 12, code error 0. The crossing run is not yet run.
+       code 12, ideal code 12, code error 0. Crossing run X1 at high
+       passives, ff, 105 C, 1.7 V: final code 1, ideal code 1.
    * - 2
      - The timer OTA's offset counted twice, and the offset budget did not
        close.
@@ -75,20 +76,24 @@ The table below lists the serious findings.
        low-passive, ss, -40 C crossing.
      - Pair source 1.425 V against 1.45 V; MSB 0.587 ns against 1 ns.
        Real against ideal switches, code 31 at ss_1v70_m40c (scratch):
-       -0.27 % against 0.5 %. The low-passive crossing itself is not yet
-       run.
+       -0.27 % against 0.5 %. Crossing run X1 at low passives, ss, -40 C:
+       code 29, ideal 29, 1.985 MHz.
    * - 5
      - The timer OTA was open-loop in precharge and reconnected while
        saturated, kicking the virtual grounds.
      - serious
      - Unity gain through precharge, and break-before-make phase switching
        inside timer_core.
-     - Timer bench (differential output at period 15.9 against -Vr, first
-       and settled crossing); cutoff_mismatch row.
-     - Timer bench: precharge error below 0.03 % at all three corners, first
-       cycle within 0.032 period of the settled crossing. The probe of the
-       virtual grounds after period 16 with a fixed mismatch seed is not yet
-       run.
+     - Timer bench (output difference in unity gain at period 15,
+       differential output at period 15.9 against -Vr, the virtual grounds'
+       excursion in the three periods after integrate rises, first and
+       settled crossing), with three fixed mismatch seeds at tt (run T1);
+       cutoff_mismatch row.
+     - T1: outputs within 1.2 mV of each other at period 15, precharge error
+       below 0.003 %, virtual grounds kicked by 152 to 187 mV at the
+       switching and recovered, first and settled crossings 76.97 to 77.43
+       periods, equal within 0.01 period in each sample. The crossing is not
+       yet compared with a measured R C.
    * - 6
      - Centring the filter's OTA shift in Ra was undone by the calibration.
      - serious
@@ -142,9 +147,10 @@ The table below lists the minor findings.
      - The fast corner narrows the poly, so RC spans 0.70 to 1.37.
      - Crossing runs at both passive extremes.
      - Crossing runs reporting the final code.
-     - Filter AC at code 0 (ff, high passives, 105 C) gives 2.047 MHz and at
-       code 31 (ss, low passives, -40 C) 1.921 MHz (scratch), so the range
-       covers both. The calibrated crossing runs are not yet run.
+     - X1, all at 1.7 V: ff, high passives, 105 C gives code 1; ss, low
+       passives, -40 C code 29; ss at 105 C code 11; ff at 105 C code 10;
+       each is the ideal code, and the cut-off lies from 1.9765 to
+       1.985 MHz (-1.2 to -0.7 %).
    * - 5
      - Targets of 110 and above could not be measured.
      - Targets 60 to 100 are the stated range; the code saturates outside.
