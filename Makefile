@@ -6,7 +6,7 @@ BUILD    := build
 IVERILOG := iverilog -g2012
 VVP      := vvp -n
 
-.PHONY: all logic logic-bench test signoff plots crossing clean
+.PHONY: all logic logic-bench test signoff plots crossing timer-mismatch clean
 
 all: logic
 
@@ -56,3 +56,12 @@ plots:
 # ----------------------------------------------------------------------------
 crossing: logic
 	signoff sim benches/crossing.toml cal --samples 0 --out $(BUILD)/crossing -j 4
+
+# ----------------------------------------------------------------------------
+# Timer core mismatch run, outside CI
+# ----------------------------------------------------------------------------
+# 100 fixed-seed samples at tt, then each sample's crossing against the OTA's
+# held offset.
+timer-mismatch:
+	signoff sim signoff/costif.toml timer --corner tt --samples 100 --out $(BUILD)/timer_mismatch -j 4
+	python3 -m measure.timer_mismatch $(BUILD)/timer_mismatch

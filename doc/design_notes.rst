@@ -147,6 +147,21 @@ common-mode drift moves both plates alike. The timer bench enables the timer
 with its first discharge. The first cycle now matches the settled one within
 0.032 period.
 
+3.6 Timer OTA held high in unity gain at ss
+-------------------------------------------
+
+While the start-up boost of 3.5 was sized, a longer and stronger boost left
+the timer's OTA at ss, -40 C with both outputs near vdd through discharge and
+precharge. The boost overcharged the fold sinks' gate, the outputs rose until
+the input pair ran out of headroom, and in unity gain the inputs followed the
+outputs, so the pair stayed off. The boost stops after about 140 ns at tt, short
+of full bias. The OTA itself recovers from that state once its bias is right:
+the ota_unity bench enables it with both outputs at vdd - 0.1 V in unity gain,
+and the outputs settle within 20 mV of vcm 1.08 us later at tt, 1.17 us at
+ss_1v70_m40c and 1.01 us at ff_1v90_105c (run U1). With the boost as drawn,
+the timer bench's first crossing lies within 0.032 period of the settled one
+at the three corners (3.5), which it could not with the OTA held high.
+
 4. Bank and filter
 ==================
 

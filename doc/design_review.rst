@@ -50,8 +50,11 @@ The table below lists the serious findings.
        vdd/3, and the budget adds random terms as a 3-sigma root-sum-square.
      - Row cutoff_mismatch (10 fixed seeds at tt); a 100-sample timer_core
        mismatch run outside CI.
-     - S1: 10 samples from 1.9947 to 2.0035 MHz (within 0.3 %). The
-       100-sample run is not yet run.
+     - S1: 10 samples from 1.9947 to 2.0035 MHz (within 0.3 %). Run T2,
+       100 samples of the timer bench at tt: first crossing 76.75 to 77.43
+       periods, sigma 0.126 period (3 sigma 0.49 %), and 0.126 period
+       earlier for each millivolt of the OTA's held offset. The comparator's
+       own offset and each sample's R C are not yet printed.
    * - 3
      - A late or missing crossing was taken as the next cycle's crossing
        (code 8 against 3, and 8 against 1).

@@ -171,3 +171,38 @@ def test_count_ignores_a_glitch_before_arming():
     clock = [float(k) for k in range(200)]
     counts = edges.trial_counts(clock, [16.01], [126.01], [16.3, 16.01 + 77.4])
     assert counts == [77]
+
+
+# ----------------------------------------------------------------------------
+# Timer mismatch table
+# ----------------------------------------------------------------------------
+
+def write_samples(run, lines):
+    for number, text in enumerate(lines, start=1):
+        folder = run / "spec" / "timer" / f"tt_sample_{number}"
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text(text)
+
+
+def run_timer_mismatch(run):
+    return subprocess.run([sys.executable, "-m", "measure.timer_mismatch", str(run)],
+                          cwd=ROOT, capture_output=True, text=True)
+
+
+def test_timer_mismatch_slope_of_known_line(tmp_path):
+    offsets = [-1.0, -0.5, 0.0, 0.5, 1.0]
+    write_samples(tmp_path, [f"cross_periods = {77.0 - 0.25 * x}\nunity_out_mv = {x}\n"
+                             for x in offsets])
+    result = run_timer_mismatch(tmp_path)
+    assert result.returncode == 0
+    assert "slope_periods_per_mv = -0.2500" in result.stdout
+    assert "cross_mean_periods = 77.0000" in result.stdout
+
+
+def test_timer_mismatch_fails_on_a_missing_figure(tmp_path):
+    write_samples(tmp_path, ["cross_periods = 77\nunity_out_mv = 0.1\n",
+                             "cross_periods = 77.1\nunity_out_mv = 0.2\n",
+                             "unity_out_mv = 0.3\n"])
+    result = run_timer_mismatch(tmp_path)
+    assert result.returncode != 0
+    assert "no cross_periods line" in result.stderr
