@@ -41,7 +41,9 @@ cclock  clk    0  10f
 creset  rst_n  0  10f
 cstart  start  0  10f
 
-.model calibration d_cosim simulation="ivlng" sim_args=["$ROOT/build/costif_cal_cosim.vvp"]
+* ngspice lowers the case of the whole model line, so the image is named
+* relative to the run folder, where the control block copies it
+.model calibration d_cosim simulation="ivlng" sim_args=["costif_cal_cosim.vvp"]
 
 xlogic  clk rst_n start cross done integrate precharge discharge timer_en
 +       code0 code1 code2 code3 code4 vdd 0  calibration_logic
@@ -51,6 +53,7 @@ xlogic  clk rst_n start cross done integrate precharge discharge timer_en
 * ----------------------------------------------------------------------------
 * Five cycles from the start pulse, and a few periods for the last decision
 .control
+shell cp $ROOT/build/costif_cal_cosim.vvp costif_cal_cosim.vvp
 set wr_singlescale
 set wr_vecnames
 save clk start integrate cross done code0 code1 code2 code3 code4

@@ -51,7 +51,9 @@ cclock  clk    0  10f
 creset  rst_n  0  10f
 cstart  start  0  10f
 
-.model calibration d_cosim simulation="ivlng" sim_args=["$ROOT/build/costif_cal_cosim.vvp"]
+* ngspice lowers the case of the whole model line, so the image is named
+* relative to the run folder, where the control block copies it
+.model calibration d_cosim simulation="ivlng" sim_args=["costif_cal_cosim.vvp"]
 
 xlogic  clk rst_n start cross done integrate precharge discharge timer_en
 +       code0 code1 code2 code3 code4 vdd 0  calibration_logic
@@ -62,6 +64,7 @@ xlogic  clk rst_n start cross done integrate precharge discharge timer_en
 * One tone period settles the filter after calibration. Only the four
 * periods from 31 us are kept, at 10 ns or finer, for the coherent FFT.
 .control
+shell cp $ROOT/build/costif_cal_cosim.vvp costif_cal_cosim.vvp
 set wr_singlescale
 set wr_vecnames
 save outp outn done

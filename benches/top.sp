@@ -51,7 +51,9 @@ cclock  clk    0  10f
 creset  rst_n  0  10f
 cstart  start  0  10f
 
-.model calibration d_cosim simulation="ivlng" sim_args=["$ROOT/build/costif_cal_cosim.vvp"]
+* ngspice lowers the case of the whole model line, so the image is named
+* relative to the run folder, where the control block copies it
+.model calibration d_cosim simulation="ivlng" sim_args=["costif_cal_cosim.vvp"]
 
 xlogic  clk rst_n start cross done integrate precharge discharge timer_en
 +       code0 code1 code2 code3 code4 vdd 0  calibration_logic
@@ -62,6 +64,7 @@ xlogic  clk rst_n start cross done integrate precharge discharge timer_en
 * Two microseconds settle the tone; the gain is read over the four periods
 * after that.
 .control
+shell cp $ROOT/build/costif_cal_cosim.vvp costif_cal_cosim.vvp
 save outp outn done code0 code1 code2 code3 code4 signal_p signal_n
 tran 5n 30u
 let out    = v(outp) - v(outn)

@@ -41,6 +41,18 @@ The start pin is sampled on the next clock edge, so the figure carried part of
 a period of input latency that is no calibration cycle. The bench now counts
 the calibration cycles whose integrate phase ran between start and done.
 
+1.5 Co-simulation image not found in a clone with capitals in its path
+----------------------------------------------------------------------
+
+The first whole CI run on a fresh clone, in a folder whose name held capital
+letters, stopped in the cal bench: the four calibration transients waited
+forever after their operating point. ngspice lowers the case of the whole
+model line, quoted strings too, so the Icarus shim looked for the logic's
+image under a path that did not exist, and it did not stop the run. The
+co-simulated decks now name the image relative to their run folder, and their
+control block copies it there from build/ before the transient, where case is
+kept. The cal bench's runner also fails at once when the image is missing.
+
 2. OTA
 ======
 

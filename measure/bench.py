@@ -10,6 +10,9 @@ from .waveform import WaveformError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
+# The logic's co-simulation image, built by make logic
+IMAGE = "costif_cal_cosim.vvp"
+
 # Simulator settings of every run: one thread, HSPICE-compatible scale for the kit
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -42,6 +45,11 @@ def run(deck, folder, name):
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         raise WaveformError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    # A co-simulated deck copies the logic's image into its run folder. ngspice
+    # does not stop when the image is missing, so it is checked here.
+    with open(deck) as handle:
+        if IMAGE in handle.read() and not os.path.isfile(os.path.join(ROOT, "build", IMAGE)):
+            raise WaveformError(f"build/{IMAGE} is missing; run make logic")
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write(SPICEINIT)
     path = os.path.join(folder, f"{name}.sp")
