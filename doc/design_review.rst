@@ -9,11 +9,12 @@ and the specification added two cases (section 3). This table keeps each
 finding, its fix and the test or run that covers it, with the result that the
 first cut reached. No limit was eased.
 
-Runs are named as in the README's table of runs. Run S1 is the whole
-``signoff run signoff/costif.toml`` on the schematic; "logic bench" is the
-Icarus testbench ``benches/costif_cal_tb.sv`` (``make logic-bench``), which
-S1 also runs. A run marked *scratch* was made once outside the repository's
-benches, and its deck is not kept.
+Runs are named as in the README's table of runs. Run C1 is the whole CI,
+``.ci/run`` on a fresh clone, whose ``signoff run signoff/costif.toml`` runs
+every row on the schematic; "logic bench" is the Icarus testbench
+``benches/costif_cal_tb.sv`` (``make logic-bench``), which C1 also runs. A
+run marked *scratch* was made once outside the repository's benches, and its
+deck is not kept.
 
 1. Serious findings
 ===================
@@ -39,7 +40,7 @@ The table below lists the serious findings.
      - Logic bench sweep of 62 crossing times over 30.25 to 60.75 bank units;
        cal bench at tt (row calibration_code); crossing run at high passives,
        105 C.
-     - Sweep: every case returns the nearest code. Cal at tt in S1: final
+     - Sweep: every case returns the nearest code. Cal at tt in C1: final
        code 12, ideal code 12, code error 0. Crossing run X1 at high
        passives, ff, 105 C, 1.7 V: final code 1, ideal code 1.
    * - 2
@@ -50,7 +51,7 @@ The table below lists the serious findings.
        vdd/3, and the budget adds random terms as a 3-sigma root-sum-square.
      - Row cutoff_mismatch (10 fixed seeds at tt); a 100-sample timer_core
        mismatch run outside CI.
-     - S1: 10 samples from 1.9947 to 2.0035 MHz (within 0.3 %). Run T2,
+     - C1: 10 samples from 1.9947 to 2.0035 MHz (within 0.3 %). Run T2,
        100 samples of the timer bench at tt: first crossing 76.75 to 77.43
        periods, sigma 0.126 period (3 sigma 0.49 %), and 0.126 period
        earlier for each millivolt of the OTA's held offset. The comparator's
@@ -66,7 +67,7 @@ The table below lists the serious findings.
        saturated trial then a rise in discharge, a pulse and an unknown value
        in discharge; cal bench at ss_1v70_m40c printing each cycle.
      - Logic bench: every case returns the clean code with no unknown
-       output. S1 at ss_1v70_m40c: counts 106, 86, 77, 82, 79, codes 8, 4,
+       output. C1 at ss_1v70_m40c: counts 105, 86, 77, 82, 79, codes 8, 4,
        6, 5, 4, final 4, ideal 4.
    * - 4
      - With vcm at vdd/2 the bank switches and an NMOS pair had no headroom
@@ -103,7 +104,7 @@ The table below lists the serious findings.
      - The typical OTA shift, comparator delay and resistor delay are
        absorbed in the timer's resistor ratio (20.15 Ra).
      - Cal bench at tt: cut-off within 0.3 % of 2.00 MHz plus quantization.
-     - S1 at tt: 1.9992 MHz, -0.04 %.
+     - C1 at tt: 1.9992 MHz, -0.04 %.
    * - 7
      - The model bench could not form its figure, because benches share no
        results.
@@ -131,7 +132,7 @@ The table below lists the minor findings.
        side).
      - Benches load each OTA in place.
      - Stability bench, each OTA in its integrator at codes 0 and 31.
-     - S1: differential margin at least 75.3 deg, common mode at least
+     - C1: differential margin at least 75.3 deg, common mode at least
        70.5 deg.
    * - 2
      - The timer resistor's own capacitance grows with its width.
@@ -194,7 +195,7 @@ The table below lists the cases found on a second reading of the plan.
        down with the pair off.
      - Start-up bench: supply ramp with the inputs held at vdd until 2 us,
        settling measured against vdd/3.
-     - S1: 1.12 to 1.14 us at all three corners.
+     - C1: 1.12 to 1.14 us at all three corners.
    * - 2
      - The arming check sampled cross before integrate began, so it could
        never reject a comparator left high by its offset.

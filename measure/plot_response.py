@@ -56,7 +56,11 @@ def main():
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=8, loc="lower left")
     figure.tight_layout()
-    figure.savefig(output)
+    folder = os.path.dirname(output)
+    if folder:
+        os.makedirs(folder, exist_ok=True)
+    figure.savefig(output, metadata={
+        "Software": "measure/plot_response.py (generated, do not edit)"})
 
 
 if __name__ == "__main__":
