@@ -70,7 +70,7 @@ set wr_vecnames
 save outp outn done
 tran 10n 51.2u 31u 10n
 let out = v(outp) - v(outn)
-wrdata thd_tran.txt out
+wrdata thd_tran.txt out done
 .endc
 
 .end

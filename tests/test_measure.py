@@ -206,3 +206,26 @@ def test_timer_mismatch_fails_on_a_missing_figure(tmp_path):
     result = run_timer_mismatch(tmp_path)
     assert result.returncode != 0
     assert "no cross_periods line" in result.stderr
+
+
+# ----------------------------------------------------------------------------
+# THD after calibration
+# ----------------------------------------------------------------------------
+
+def write_thd_table(folder, done_level):
+    lines = ["time out done"]
+    for step in range(2048):
+        time = 31e-6 + step * 10e-9
+        out = 0.5 * math.sin(2 * math.pi * 200e3 * (time - 31e-6))
+        lines.append(f"{time:.9e} {out:.9e} {done_level:.3f}")
+    (folder / "thd_tran.txt").write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("done_level, passes", [(1.8, True), (0.0, False)])
+def test_thd_needs_calibration_done(tmp_path, done_level, passes):
+    write_thd_table(tmp_path, done_level)
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.8")
+    result = subprocess.run([sys.executable, "-m", "measure.thd"], cwd=ROOT, env=environment,
+                            capture_output=True, text=True)
+    assert (result.returncode == 0) == passes
+    assert ("thd_db = " in result.stdout) == passes
