@@ -100,8 +100,10 @@ In the 100-sample timer mismatch run T2 (`make timer-mismatch`, tt) the first
 crossing lies from 76.75 to 77.43 clock periods, with a sigma of 0.126 period
 (3 sigma 0.49 % of the crossing time).
 
-The longest bench is thd at ss_1v70_m40c, 969 s in run C1. The whole of
-`.ci/run` on a fresh clone took 22 min 3 s on 8 cores (run C1).
+The longest bench is thd at ss_1v70_m40c, 969 s in run C1 and 1035 s in run
+C2. The whole of `.ci/run` on a fresh clone took 22 min 3 s (run C1) and
+23 min 23 s (run C2) on 8 cores. Run C2, after the THD bench began to require
+a finished calibration, gave every figure of the table above unchanged.
 
 What is not met or not built yet is listed in `signoff/pending`, which CI
 prints: the model and yield benches, the flow, the timer core's layout, the
@@ -119,6 +121,7 @@ The figures in this file and in doc/ name one of these runs.
 | T2 | `signoff sim signoff/costif.toml timer --corner tt --samples 100 -j 4`, then `python3 -m measure.timer_mismatch` | 2026-12-23 05:14 | 1dc81c2; the table's script from 90d1468 |
 | U1 | `signoff sim signoff/costif.toml ota_unity --corner C` for tt, ss_1v70_m40c and ff_1v90_105c | 2026-12-23 05:13 | the tree of 90d1468 |
 | C1 | `.ci/run` on a fresh clone, whose test command runs `signoff run signoff/costif.toml -j 8` | 2026-12-23 06:15 | 60ddadc |
+| C2 | `.ci/run` on a fresh clone with an empty HOME, as C1 | 2026-12-23 07:00 | c72f383 |
 
 ## 4. Tools
 
