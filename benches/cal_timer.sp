@@ -5,6 +5,7 @@ Costif calibration bench, timer and logic
 
 .param period = 38.4615n
 
+.include ../circuits/timer.spice
 .include calibration_logic.spice
 
 * ----------------------------------------------------------------------------
@@ -24,7 +25,7 @@ vload_f3  ib_f3  0  0.6
 * Timer core, driven by the logic
 * ----------------------------------------------------------------------------
 xtimer  vcm ib_ota ib_cmp timer_en discharge precharge integrate
-+       code0 code1 code2 code3 code4 cross vdd 0  timer_core
++       code0 code1 code2 code3 code4 cross vdd 0  timer
 
 * ----------------------------------------------------------------------------
 * Calibration logic in Icarus

@@ -6,7 +6,9 @@ Timer core bench, first calibration cycle from enable at code 12
 .include ../circuits/ota.spice
 .include ../circuits/comparator.spice
 .include ../circuits/bias.spice
+.include ../circuits/timer_control.spice
 .include ../circuits/timer_core.spice
+.include ../circuits/timer.spice
 
 .param vdd    = 1.8
 .param period = 38.4615n
@@ -53,7 +55,7 @@ rlow        low              0                100
 * Timer core and its load
 * ----------------------------------------------------------------------------
 xtimer      vcm  ib_ota  ib_cmp  en  discharge  precharge  integrate
-+           low  low  high  high  low  cross  vdd  0  timer_core
++           low  low  high  high  low  cross  vdd  0  timer
 ccross      cross            0                10f
 
 .control

@@ -3,6 +3,7 @@
 * ============================================================================
 
 .include filter.spice
+.include timer.spice
 
 .subckt costif inp inn outp outn vcm ibias code0 code1 code2 code3 code4
 +              timer_en discharge precharge integrate cross vdd vss
@@ -22,7 +23,7 @@ xfilter inp inn outp outn vcm ib_f1 ib_f2 ib_f3
 * Calibration timer
 * ----------------------------------------------------------------------------
 xtimer  vcm ib_ota ib_cmp timer_en discharge precharge integrate
-+       code0 code1 code2 code3 code4 cross vdd vss  timer_core
++       code0 code1 code2 code3 code4 cross vdd vss  timer
 
 * Bias wiring between the blocks, wire-load estimates
 cwire_f1   ib_f1   vss  30f
