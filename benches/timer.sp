@@ -1,6 +1,6 @@
-Timer core bench, first calibration cycle from enable at code 12
+Timer bench, first calibration cycle from enable, then its own R and C, code 12
 * ============================================================================
-* timer.sp  Timer start-up, crossing, precharge and supply at code 12
+* timer.sp  Timer crossing against its own R C at code 12
 * ============================================================================
 
 .include ../circuits/ota.spice
@@ -8,7 +8,6 @@ Timer core bench, first calibration cycle from enable at code 12
 .include ../circuits/bias.spice
 .include ../circuits/timer_control.spice
 .include ../circuits/timer_core.spice
-.include ../circuits/timer.spice
 
 .param vdd    = 1.8
 .param period = 38.4615n
@@ -39,10 +38,12 @@ venable     enablesource     0                pwl(0 0 {lead} 0 {lead+1n} {vdd})
 vdischarge  dischargesource  0                pulse(0 {vdd} {lead}            1n 1n {8*period-1n}   {cycle})
 vprecharge  prechargesource  0                pulse(0 {vdd} {lead+8*period}   1n 1n {8*period-1n}   {cycle})
 vintegrate  integratesource  0                pulse(0 {vdd} {lead+16*period}  1n 1n {110*period-1n} {cycle})
-renable     enablesource     en               100
+venablehold enablehold       enablesource     0
+renable     enablehold       en               100
 rdischarge  dischargesource  discharge        100
 rprecharge  prechargesource  precharge        100
-rintegrate  integratesource  integrate        100
+vintegratehold integratehold integratesource  0
+rintegrate  integratehold     integrate        100
 
 * ----------------------------------------------------------------------------
 * Code 12
@@ -52,16 +53,55 @@ rhigh       highsource       high             100
 rlow        low              0                100
 
 * ----------------------------------------------------------------------------
-* Timer core and its load
+* Timer, built as in timer.spice, with its loop opened for the R C step
 * ----------------------------------------------------------------------------
-xtimer      vcm  ib_ota  ib_cmp  en  discharge  precharge  integrate
-+           low  low  high  high  low  cross  vdd  0  timer
-ccross      cross            0                10f
+* Through the transient the links are 1 mohm and the probes 1 Tohm. After it the
+* control block swaps them: the OTA's inputs go to vcm, its outputs leave the
+* core, vgp and vgn are forced and outp and outn are held, all on the same
+* sample, so R and C are those that made this crossing.
+xcontrol    en  discharge  precharge  integrate  decision  ib_ota
++           on  off  short  charge  charge_bar  connect  connect_bar  unity  rest
++           cross  vdd  0  timer_control
+xcore       vcm  off  short  charge  charge_bar  connect  connect_bar  unity  rest
++           low  low  high  high  low  vgp  vgn  outp  outn  platep  platen
++           taphigh  taplow  vdd  0  timer_core
+xota        amplifierp  amplifiern  driverp  drivern  vcm  ib_ota  on  vdd  0  ota
+xcomparator platen  platep  decision  ib_cmp  on  vdd  0  comparator
+
+* Links
+rlinkinp    vgp         amplifierp   1m
+rlinkinn    vgn         amplifiern   1m
+rlinkoutp   driverp     outp         1m
+rlinkoutn   drivern     outn         1m
+rparkp      amplifierp  vcm          1e12
+rparkn      amplifiern  vcm          1e12
+
+* Probes
+vforcep     forcep      0            0.6
+vforcen     forcen      0            0.6
+vholdp      holdp       0            0.6
+vholdn      holdn       0            0.6
+rforcep     forcep      vgp          1e12
+rforcen     forcen      vgn          1e12
+rholdp      holdp       outp         1e12
+rholdn      holdn       outn         1e12
+
+* Wire loads as in timer.spice
+cwirevgp    vgp         0            15f
+cwirevgn    vgn         0            15f
+cwireoutp   outp        0            15f
+cwireoutn   outn        0            15f
+cwireplatep platep      0            10f
+cwireplaten platen      0            10f
+cwireon     on          0            5f
+cwireoff    off         0            5f
+cwiredecide decision    0            5f
+ccross      cross       0            10f
 
 .control
 set num_threads=1
-save v(vdd) v(integrate) v(cross) i(vsupply) v(xtimer.platen) v(xtimer.platep) v(xtimer.taphigh) v(xtimer.taplow)
-+    v(vcm) v(xtimer.vgp) v(xtimer.vgn) v(xtimer.outp) v(xtimer.outn)
+save v(vdd) v(integrate) v(cross) i(vsupply) v(platen) v(platep) v(taphigh) v(taplow) v(decision)
++    v(vcm) v(vgp) v(vgn) v(outp) v(outn)
 tran 0.5n 9.77u 0 1n
 
 let half       = v(vdd)[0]/2
@@ -112,8 +152,8 @@ if start > 0
 end
 
 * First precharge: output plates at period 15.9 against -Vr from the taps
-let plates = v(xtimer.platen) - v(xtimer.platep)
-let taps   = v(xtimer.taphigh) - v(xtimer.taplow)
+let plates = v(platen) - v(platep)
+let taps   = v(taphigh) - v(taplow)
 let plate_difference = 0
 let reference = 0
 meas tran plate_difference find plates at=$&precharged
@@ -125,15 +165,15 @@ end
 
 * Unity gain at period 15, and the virtual grounds' kick after integrate rises
 let unity_at   = lead + 15*period
-let unity_diff = v(xtimer.outp) - v(xtimer.outn)
+let unity_diff = v(outp) - v(outn)
 let unity_out  = 0
 meas tran unity_out find unity_diff at=$&unity_at
 let unity_out_mv = unity_out*1e3
 print unity_out_mv
 if start > 0
   let kick_end = start + 3*period
-  let kick_plus  = abs(v(xtimer.vgp) - v(vcm))
-  let kick_minus = abs(v(xtimer.vgn) - v(vcm))
+  let kick_plus  = abs(v(vgp) - v(vcm))
+  let kick_minus = abs(v(vgn) - v(vcm))
   meas tran kick_plus_max  max kick_plus  from=$&start to=$&kick_end
   meas tran kick_minus_max max kick_minus from=$&start to=$&kick_end
   let kick_mv = 1e3*max(kick_plus_max, kick_minus_max)
@@ -146,6 +186,91 @@ if start > 0
   meas tran supply_avg avg i(vsupply) from=$&start to=$&stop
   let supply_ma = -supply_avg*1e3
   print supply_ma
+end
+* Comparator input when its decision rises in the first cycle, its offset
+* plus the ramp's travel through the comparator's delay
+if start > 0 and crossing > start
+  let decided = -1
+  let arm = start + period
+  meas tran decided when v(decision)=half rise=1 from=$&arm
+  if decided > start
+    let inputs = v(platen) - v(platep)
+    let cmp_input = 0
+    meas tran cmp_input find inputs at=$&decided
+    let cmp_input_mv = cmp_input*1e3
+    print cmp_input_mv
+  end
+end
+
+* ----------------------------------------------------------------------------
+* The same sample's R and C
+* ----------------------------------------------------------------------------
+* Held in integrate with the OTA out of the loop. R is the resistance seen from
+* each virtual ground into its string, tap and join switch included; C is the
+* array's charge into the output pin per volt at the virtual ground, at 100 kHz.
+* Results cross plots as shell variables
+let travel = -1
+if start > 0 and crossing > start
+  let travel = crossing - start
+end
+let ground = half*2/3
+let high   = ground + 0.01
+let low    = ground - 0.01
+let supply = half*2
+set travel = $&travel
+set ground = $&ground
+set high   = $&high
+set low    = $&low
+set supply = $&supply
+
+alter rlinkinp  = 1e12
+alter rlinkinn  = 1e12
+alter rlinkoutp = 1e12
+alter rlinkoutn = 1e12
+alter rparkp    = 1m
+alter rparkn    = 1m
+alter rforcep   = 1m
+alter rforcen   = 1m
+alter rholdp    = 1m
+alter rholdn    = 1m
+alter venablehold    dc = $supply
+alter vintegratehold dc = $supply
+alter vholdp  dc = $ground
+alter vholdn  dc = $ground
+
+save vforcep#branch vforcen#branch vholdp#branch vholdn#branch
+alter vforcep dc = $high
+alter vforcen dc = $low
+op
+let current = vforcep#branch
+set plus_high = $&current
+let current = vforcen#branch
+set minus_low = $&current
+alter vforcep dc = $low
+alter vforcen dc = $high
+op
+let r_plus  = 0.02/abs(vforcep#branch - $plus_high)
+let r_minus = 0.02/abs(vforcen#branch - $minus_low)
+set r_plus  = $&r_plus
+set r_minus = $&r_minus
+
+alter vforcep dc = $ground
+alter vforcen dc = $ground
+alter vforcep ac = 1
+ac lin 1 100k 100k
+let c_plus = abs(imag(vholdn#branch))/(2*pi*100k)
+set c_plus = $&c_plus
+alter vforcep ac = 0
+alter vforcen ac = 1
+ac lin 1 100k 100k
+let c_minus = abs(imag(vholdp#branch))/(2*pi*100k)
+
+let r_kohm = ($r_plus + $r_minus)/2e3
+let c_pf   = ($c_plus + c_minus)/2e-12
+print r_kohm c_pf
+if $travel > 0
+  let cross_over_rc = $travel/(($r_plus*$c_plus + $r_minus*c_minus)/2)
+  print cross_over_rc
 end
 .endc
 

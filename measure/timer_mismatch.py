@@ -1,12 +1,7 @@
 # ============================================================================
-# timer_mismatch.py  Timer crossing against the OTA's held offset, per sample
+# timer_mismatch.py  Timer crossing over its own R C, per mismatch sample
 # ============================================================================
-# Reads a finished `signoff sim ... timer --samples N` run and prints, for each
-# mismatch sample, the first crossing in clock periods and the OTA's output
-# difference held in unity gain at period 15 (its offset, stored on the
-# arrays). It then prints the spread of the crossing and the least-squares
-# slope of crossing against held offset. The comparator's own offset and each
-# sample's R C are not printed by the timer bench, so they are not here.
+# Reads a finished `signoff sim ... timer --samples N` run.
 
 import glob
 import math
@@ -16,7 +11,11 @@ import sys
 
 from .waveform import WaveformError, fail
 
-NAMES = ["cross_periods", "unity_out_mv"]
+NAMES = ["cross_periods", "r_kohm", "c_pf", "cross_over_rc", "unity_out_mv", "cmp_input_mv"]
+
+# Random terms of the cut-off budget that the timer alone carries, 3 sigma:
+# comparator offset 0.5 % and the OTA's residue after storage 0.3 %
+BUDGET_3SIGMA_PCT = math.sqrt(0.5 ** 2 + 0.3 ** 2)
 
 
 def read_sample(folder):
@@ -25,7 +24,7 @@ def read_sample(folder):
         raise WaveformError(f"{path}: missing")
     with open(path) as handle:
         text = handle.read()
-    values = []
+    values = {}
     for name in NAMES:
         match = re.search(rf"^{name} = (\S+)$", text, re.MULTILINE)
         if not match:
@@ -36,8 +35,26 @@ def read_sample(folder):
             raise WaveformError(f"{path}: {name} is not a number") from None
         if not math.isfinite(value):
             raise WaveformError(f"{path}: {name} is not finite")
-        values.append(value)
+        values[name] = value
     return values
+
+
+def mean(values):
+    return sum(values) / len(values)
+
+
+def sigma(values):
+    centre = mean(values)
+    return math.sqrt(sum((x - centre) ** 2 for x in values) / (len(values) - 1))
+
+
+def slope(x, y):
+    """Least-squares slope of y against x; zero when x does not vary."""
+    centre_x, centre_y = mean(x), mean(y)
+    spread = sum((a - centre_x) ** 2 for a in x)
+    if spread == 0.0:
+        return 0.0
+    return sum((a - centre_x) * (b - centre_y) for a, b in zip(x, y)) / spread
 
 
 def main():
@@ -52,26 +69,27 @@ def main():
     except WaveformError as error:
         fail(error)
 
-    print("sample  cross_periods  unity_out_mv")
-    for folder, (crossing, offset) in zip(folders, samples):
-        print(f"{folder.rsplit('_', 1)[1]:>6}  {crossing:13.4f}  {offset:12.4f}")
+    print("sample  cross_periods  r_kohm    c_pf    cross_over_rc  ota_held_mv  cmp_input_mv")
+    for folder, sample in zip(folders, samples):
+        print(f"{folder.rsplit('_', 1)[1]:>6}  {sample['cross_periods']:13.4f}  {sample['r_kohm']:7.2f}"
+              f"  {sample['c_pf']:6.4f}  {sample['cross_over_rc']:13.5f}  {sample['unity_out_mv']:11.4f}"
+              f"  {sample['cmp_input_mv']:12.4f}")
 
-    count = len(samples)
-    crossing = [sample[0] for sample in samples]
-    offset = [sample[1] for sample in samples]
-    mean_crossing = sum(crossing) / count
-    mean_offset = sum(offset) / count
-    sigma = math.sqrt(sum((x - mean_crossing) ** 2 for x in crossing) / (count - 1))
-    spread = sum((x - mean_offset) ** 2 for x in offset)
-    slope = sum((x - mean_offset) * (y - mean_crossing) for x, y in zip(offset, crossing)) / spread
-
-    print(f"samples = {count}")
-    print(f"cross_mean_periods = {mean_crossing:.4f}")
-    print(f"cross_sigma_periods = {sigma:.4f}")
-    print(f"cross_3sigma_pct = {300.0 * sigma / mean_crossing:.3f}")
-    print(f"cross_min_periods = {min(crossing):.4f}")
-    print(f"cross_max_periods = {max(crossing):.4f}")
-    print(f"slope_periods_per_mv = {slope:.4f}")
+    column = {name: [sample[name] for sample in samples] for name in NAMES}
+    ratio = column["cross_over_rc"]
+    print(f"samples = {len(samples)}")
+    print(f"cross_mean_periods = {mean(column['cross_periods']):.4f}")
+    print(f"cross_sigma_periods = {sigma(column['cross_periods']):.4f}")
+    print(f"ratio_mean = {mean(ratio):.5f}")
+    print(f"ratio_sigma = {sigma(ratio):.5f}")
+    print(f"ratio_3sigma_pct = {300.0 * sigma(ratio) / mean(ratio):.3f}")
+    print(f"ratio_min = {min(ratio):.5f}")
+    print(f"ratio_max = {max(ratio):.5f}")
+    print(f"budget_3sigma_pct = {BUDGET_3SIGMA_PCT:.3f}")
+    print(f"ratio_per_ota_mv = {slope(column['unity_out_mv'], ratio):.5f}")
+    print(f"ratio_per_cmp_mv = {slope(column['cmp_input_mv'], ratio):.5f}")
+    print(f"ota_held_sigma_mv = {sigma(column['unity_out_mv']):.4f}")
+    print(f"cmp_input_sigma_mv = {sigma(column['cmp_input_mv']):.4f}")
 
 
 if __name__ == "__main__":

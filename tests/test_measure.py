@@ -189,23 +189,52 @@ def run_timer_mismatch(run):
                           cwd=ROOT, capture_output=True, text=True)
 
 
-def test_timer_mismatch_slope_of_known_line(tmp_path):
+def sample_text(crossing=77.0, ratio=1.0, ota=0.0, comparator=2.0, resistance=404.0, capacitance=7.33):
+    return (f"cross_periods = {crossing}\nr_kohm = {resistance}\nc_pf = {capacitance}\n"
+            f"cross_over_rc = {ratio}\nunity_out_mv = {ota}\ncmp_input_mv = {comparator}\n")
+
+
+def test_timer_mismatch_slopes_of_known_lines(tmp_path):
     offsets = [-1.0, -0.5, 0.0, 0.5, 1.0]
-    write_samples(tmp_path, [f"cross_periods = {77.0 - 0.25 * x}\nunity_out_mv = {x}\n"
-                             for x in offsets])
+    write_samples(tmp_path, [sample_text(ratio=1.0 - 0.002 * x, ota=x) for x in offsets]
+                  + [sample_text(ratio=1.0 + 0.004 * x, comparator=2.0 + x) for x in offsets])
     result = run_timer_mismatch(tmp_path)
-    assert result.returncode == 0
-    assert "slope_periods_per_mv = -0.2500" in result.stdout
-    assert "cross_mean_periods = 77.0000" in result.stdout
+    assert result.returncode == 0, result.stderr
+    assert "ratio_mean = 1.00000" in result.stdout
+    assert "samples = 10" in result.stdout
+
+
+def test_timer_mismatch_separates_the_two_offsets(tmp_path):
+    offsets = [-1.0, -0.5, 0.0, 0.5, 1.0]
+    write_samples(tmp_path, [sample_text(ratio=1.0 - 0.002 * x, ota=x) for x in offsets])
+    result = run_timer_mismatch(tmp_path)
+    assert "ratio_per_ota_mv = -0.00200" in result.stdout
+    assert "ratio_per_cmp_mv = 0.00000" in result.stdout
+    write_samples(tmp_path / "second", [sample_text(ratio=1.0 + 0.004 * x, comparator=x) for x in offsets])
+    result = run_timer_mismatch(tmp_path / "second")
+    assert "ratio_per_cmp_mv = 0.00400" in result.stdout
+    assert "ratio_per_ota_mv = 0.00000" in result.stdout
+
+
+def test_timer_mismatch_sigma_of_known_spread(tmp_path):
+    write_samples(tmp_path, [sample_text(ratio=value) for value in (0.99, 1.0, 1.01)])
+    result = run_timer_mismatch(tmp_path)
+    assert "ratio_sigma = 0.01000" in result.stdout
+    assert "ratio_3sigma_pct = 3.000" in result.stdout
 
 
 def test_timer_mismatch_fails_on_a_missing_figure(tmp_path):
-    write_samples(tmp_path, ["cross_periods = 77\nunity_out_mv = 0.1\n",
-                             "cross_periods = 77.1\nunity_out_mv = 0.2\n",
-                             "unity_out_mv = 0.3\n"])
+    write_samples(tmp_path, [sample_text(), sample_text(ratio=1.001),
+                             sample_text().replace("cross_over_rc = 1.0\n", "")])
     result = run_timer_mismatch(tmp_path)
     assert result.returncode != 0
-    assert "no cross_periods line" in result.stderr
+    assert "no cross_over_rc line" in result.stderr
+
+
+def test_timer_mismatch_fails_on_a_garbled_figure(tmp_path):
+    write_samples(tmp_path, [sample_text(), sample_text(), sample_text().replace("c_pf = 7.33", "c_pf = nan")])
+    result = run_timer_mismatch(tmp_path)
+    assert result.returncode != 0
 
 
 # ----------------------------------------------------------------------------
