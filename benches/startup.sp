@@ -1,6 +1,6 @@
 Costif filter start-up bench
 * ============================================================================
-* startup.sp  Filter start-up with the inputs held at the supply
+* startup.sp  Filter start-up from the supply ramp and split rails
 * ============================================================================
 
 .include ../circuits/ota.spice
@@ -8,6 +8,10 @@ Costif filter start-up bench
 .include ../circuits/bias.spice
 .include ../circuits/filter.spice
 .param vdd=1.8
+
+* ============================================================================
+* Supply ramp, inputs held at the supply
+* ============================================================================
 
 * ----------------------------------------------------------------------------
 * Supply and bias ramps
@@ -42,39 +46,189 @@ cloadp      outp    vss    2p
 cloadn      outn    vss    2p
 rload       outp    outn   20k
 
+* ============================================================================
+* Supply on, outputs at opposite rails
+* ============================================================================
+* The .ic nodes are held through the operating point and released at time
+* zero. Each copy has its own bias cell, since an OTA's bias input is a
+* diode and two on one mirror would halve its current.
+
+* ----------------------------------------------------------------------------
+* Supply and code 12
+* ----------------------------------------------------------------------------
+vsupplyon           vddon            0               {vdd}
+rhighon             highon           vddon           100
+rlowon              lowon            vss             100
+
+* ----------------------------------------------------------------------------
+* Every p side high
+* ----------------------------------------------------------------------------
+ireferencesplit     vddon            ibiassplit      10u
+rtimersplit         timersplit       vss             100
+xbiassplit          ibiassplit  timersplit  ib1split  ib2split  ib3split  vddon  vddon  vcmsplit  vddon  vss  bias
+
+* The driver reads vcm at high impedance
+edriversplit        middlesplit      0               vcmsplit  0  1
+rsourcesplitp       middlesplit      splitinp        100
+rsourcesplitn       middlesplit      splitinn        100
+
+xsplit              splitinp  splitinn  splitp  splitn  vcmsplit  ib1split  ib2split  ib3split
++                   lowon  lowon  highon  highon  lowon  vddon  vss  filter
+cloadsplitp         splitp           vss             2p
+cloadsplitn         splitn           vss             2p
+rloadsplit          splitp           splitn          20k
+
+* ----------------------------------------------------------------------------
+* Sides alternating between integrators
+* ----------------------------------------------------------------------------
+ireferencealternate vddon            ibiasalternate  10u
+rtimeralternate     timeralternate   vss             100
+xbiasalternate      ibiasalternate  timeralternate  ib1alternate  ib2alternate  ib3alternate
++                   vddon  vddon  vcmalternate  vddon  vss  bias
+
+edriveralternate    middlealternate  0               vcmalternate  0  1
+rsourcealternatep   middlealternate  alternateinp    100
+rsourcealternaten   middlealternate  alternateinn    100
+
+xalternate          alternateinp  alternateinn  alternatep  alternaten  vcmalternate
++                   ib1alternate  ib2alternate  ib3alternate
++                   lowon  lowon  highon  highon  lowon  vddon  vss  filter
+cloadalternatep     alternatep       vss             2p
+cloadalternaten     alternaten       vss             2p
+rloadalternate      alternatep       alternaten      20k
+
+.ic v(xsplit.out1p)={vdd}      v(xsplit.out1n)=0
+.ic v(xsplit.out2p)={vdd}      v(xsplit.out2n)=0
+.ic v(splitp)={vdd}            v(splitn)=0
+.ic v(xalternate.out1p)={vdd}  v(xalternate.out1n)=0
+.ic v(xalternate.out2p)=0      v(xalternate.out2n)={vdd}
+.ic v(alternatep)={vdd}        v(alternaten)=0
+
 .control
 set num_threads=1
-save v(outp) v(outn) v(xfilter.out1p) v(xfilter.out1n) v(xfilter.out2p) v(xfilter.out2n) v(vdd)
+save v(vdd) v(outp) v(outn) v(xfilter.out1p) v(xfilter.out1n) v(xfilter.out2p) v(xfilter.out2n)
+save v(splitp) v(splitn) v(xsplit.out1p) v(xsplit.out1n) v(xsplit.out2p) v(xsplit.out2n)
+save v(alternatep) v(alternaten) v(xalternate.out1p) v(xalternate.out1n) v(xalternate.out2p) v(xalternate.out2n)
 tran 5n 14u 0 10n
 
-* Errors against the nominal vdd/3, never against the final value, since a
-* latched filter has a final value too.
+* ----------------------------------------------------------------------------
+* Errors against fixed targets
+* ----------------------------------------------------------------------------
+* Common mode against the nominal vdd/3 and differential against zero, never
+* against the final value, since a latched filter has a final value too.
 let target = vdd[length(vdd) - 1]/3
+
+* Supply ramp, common mode
 let error1 = abs((v(xfilter.out1p) + v(xfilter.out1n))/2 - target)
 let error2 = abs((v(xfilter.out2p) + v(xfilter.out2n))/2 - target)
 let error3 = abs((v(outp) + v(outn))/2 - target)
-let last   = length(error1) - 1
+let ramp   = error1
+let ramp   = ramp + (error2 - ramp)*(error2 gt ramp)
+let ramp   = ramp + (error3 - ramp)*(error3 gt ramp)
 
-let settle1 = 0
-let settle2 = 0
-let settle3 = 0
-meas tran settle1 when error1=0.02 fall=last
-meas tran settle2 when error2=0.02 fall=last
-meas tran settle3 when error3=0.02 fall=last
+* Split rails, common mode and differential
+let split  = abs((v(xsplit.out1p) + v(xsplit.out1n))/2 - target)
+let error  = abs((v(xsplit.out2p) + v(xsplit.out2n))/2 - target)
+let split  = split + (error - split)*(error gt split)
+let error  = abs((v(splitp) + v(splitn))/2 - target)
+let split  = split + (error - split)*(error gt split)
+let error  = abs(v(xsplit.out1p) - v(xsplit.out1n))
+let split  = split + (error - split)*(error gt split)
+let error  = abs(v(xsplit.out2p) - v(xsplit.out2n))
+let split  = split + (error - split)*(error gt split)
+let error  = abs(v(splitp) - v(splitn))
+let split  = split + (error - split)*(error gt split)
 
-let settled = settle1 gt 0 and settle2 gt 0 and settle3 gt 0
-let final   = error1[last] lt 0.02 and error2[last] lt 0.02 and error3[last] lt 0.02
-if settled and final
-  let slowest = settle1
-  if settle2 gt slowest
-    let slowest = settle2
+* Alternating rails, common mode and differential
+let alternate = abs((v(xalternate.out1p) + v(xalternate.out1n))/2 - target)
+let error     = abs((v(xalternate.out2p) + v(xalternate.out2n))/2 - target)
+let alternate = alternate + (error - alternate)*(error gt alternate)
+let error     = abs((v(alternatep) + v(alternaten))/2 - target)
+let alternate = alternate + (error - alternate)*(error gt alternate)
+let error     = abs(v(xalternate.out1p) - v(xalternate.out1n))
+let alternate = alternate + (error - alternate)*(error gt alternate)
+let error     = abs(v(xalternate.out2p) - v(xalternate.out2n))
+let alternate = alternate + (error - alternate)*(error gt alternate)
+let error     = abs(v(alternatep) - v(alternaten))
+let alternate = alternate + (error - alternate)*(error gt alternate)
+
+* ----------------------------------------------------------------------------
+* Time from which every sample stays within 20 mV
+* ----------------------------------------------------------------------------
+let last = length(ramp) - 1
+
+let rampsettled = -1
+let k = last
+while k gt 0
+  if ramp[k] gt 0.02
+    let rampsettled = time[k + 1]
+    break
   end
-  if settle3 gt slowest
-    let slowest = settle3
+  let k = k - 1
+end
+
+let splitsettled = -1
+let k = last
+while k gt 0
+  if split[k] gt 0.02
+    let splitsettled = time[k + 1]
+    break
   end
-  let settle_us = (slowest - 1e-6)*1e6
-  if settle_us lt 0
-    let settle_us = 0
+  let k = k - 1
+end
+
+let alternatesettled = -1
+let k = last
+while k gt 0
+  if alternate[k] gt 0.02
+    let alternatesettled = time[k + 1]
+    break
+  end
+  let k = k - 1
+end
+
+* ----------------------------------------------------------------------------
+* Figures
+* ----------------------------------------------------------------------------
+* A case counts only when it left the band and ends inside it. The ramp case
+* is timed from the end of the ramp, the rail cases from their release.
+let found = 0
+
+if ramp[last] lt 0.02
+  if rampsettled gt 0
+    let found = found + 1
+    let ramp_settle_us = (rampsettled - 1e-6)*1e6
+    if ramp_settle_us lt 0
+      let ramp_settle_us = 0
+    end
+    print ramp_settle_us
+  end
+end
+
+if split[last] lt 0.02
+  if splitsettled gt 0
+    let found = found + 1
+    let split_settle_us = splitsettled*1e6
+    print split_settle_us
+  end
+end
+
+if alternate[last] lt 0.02
+  if alternatesettled gt 0
+    let found = found + 1
+    let alternate_settle_us = alternatesettled*1e6
+    print alternate_settle_us
+  end
+end
+
+* Worst of the three
+if found eq 3
+  let settle_us = ramp_settle_us
+  if split_settle_us gt settle_us
+    let settle_us = split_settle_us
+  end
+  if alternate_settle_us gt settle_us
+    let settle_us = alternate_settle_us
   end
   print settle_us
 end
