@@ -134,16 +134,27 @@ xunit4_15   plate4  bot     sky130_fd_pr__cap_mim_m3_1  w=9.25  l=9.25
 xunit4_16   plate4  bot     sky130_fd_pr__cap_mim_m3_1  w=9.25  l=9.25
 
 * ----------------------------------------------------------------------------
-* Wire loads
+* Array parasitics
 * ----------------------------------------------------------------------------
-* Estimates. The MIM model has no plate parasitic, so the bottom plates'
-* 3 fF per unit to the substrate is lumped on bot.
-cwiretop    top     vss    20f
-cwirebot    bot     vss    180f
-cwireplate0 plate0  vss    1f
-cwireplate1 plate1  vss    1.5f
-cwireplate2 plate2  vss    2.5f
-cwireplate3 plate3  vss    4f
-cwireplate4 plate4  vss    7f
+* Copied per unit from the timer core's capacitance extraction, between the
+* same nets, so that the banks and the timer's array carry alike what Magic
+* counts. Top to bottom plate besides each device: 9.2 fF per fixed unit,
+* 13.4, 11.7, 9.8, 9.8 and 8.9 fF per unit of bits 0 to 4, tracks included.
+* The cross-side terms of the interleaved array are in filter.spice.
+cplatefixed  top     bot    276f
+cplate0      plate0  bot    13.4f
+cplate1      plate1  bot    23.3f
+cplate2      plate2  bot    39.4f
+cplate3      plate3  bot    77.9f
+cplate4      plate4  bot    141.7f
+
+* Substrate terms, bottom plates with their tracks on bot
+cwiretop    top     vss    48f
+cwirebot    bot     vss    186f
+cwireplate0 plate0  vss    7.2f
+cwireplate1 plate1  vss    13.3f
+cwireplate2 plate2  vss    12.1f
+cwireplate3 plate3  vss    13.5f
+cwireplate4 plate4  vss    27f
 
 .ends bank
