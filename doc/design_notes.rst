@@ -188,3 +188,67 @@ A small transmission gate holds an off unit's plate at the output side.
 
 In an ngspice control block, < and > inside let and if are read as file
 redirection, which voided a measure. The benches use lt and gt.
+
+5. Timer core layout
+====================
+
+5.1 Generator cell placed on an identical copy
+----------------------------------------------
+
+Magic refused to move a new MIM cell whose path crossed an identical cell
+already placed ("cell would end up on top of an identical copy"). Each new
+generator cell is first parked far below the drawing and then moved to its
+slot in x and y.
+
+5.2 Via enclosure and small metal
+---------------------------------
+
+The first DRC run failed via.5a, m2.5 and via2.5: the kit's KLayout deck wants
+0.085 um of metal on two adjacent sides of via1 and via2. The script draws
+explicit pads, which lean outward on single-finger devices so that source and
+drain pads stay 0.18 um apart. It also failed met1.6, because the generator's
+unused top gate pad of a single-finger device is 0.067 um2 against
+0.083 um2. The script widens it to 0.5 um by 0.23 um.
+
+5.3 Unequal coupling from the track order
+-----------------------------------------
+
+The first track order in the array's channels put the unitplus3 track beside
+the vgn track, which extracted 24.7 fF against 1.2 fF for the mirror pair.
+Each side's nets are now grouped in the channels, which brings it to 3.6 fF.
+Smaller asymmetries are left (unitminus1 to platep 15.6 fF against 8.3 fF for
+the mirror pair, unitplus0 to platen 7.9 fF against 1.8 fF), below 0.2 % of
+the array.
+
+5.4 Code moved by the extraction
+--------------------------------
+
+The extraction adds 9.1 to 9.2 fF per fixed unit between the plates besides
+the MIM device, and 8.8 to 13.9 fF per unit of the code bits with their
+tracks (``signoff extract signoff/timer_core.toml timer_core``). The timer
+crossing at code 12 moved from 77.07 to 81.70 periods at tt and its
+capacitance from 7.33 to 7.82 pF (runs L1 and E1). The bank carries the same
+terms per unit between the same nets, and the filter the cross-side terms, so
+the calibration follows: at tt the final code moved from 12 to 10, which is
+again the ideal code, and the cut-off from 1.9992 to 2.0019 MHz (+0.14 %,
+run E1 against C1). The timer's trim was not derived again.
+
+6. Bench repairs
+================
+
+6.1 OTA all-high start set by uic
+---------------------------------
+
+With ``uic`` the supply steps from 0 V through the device capacitances, and
+the OTA's bias gate started at 2.67 V with a 1.7 V supply. The ota_unity and
+start-up benches hold their ``.ic`` nodes through the operating point and
+release them at t = 0.
+
+6.2 THD floor read too low
+--------------------------
+
+The first floor deck, a linear RC ladder in place of the filter, read
+-151.9 dB at ss_1v70_m40c. Without the 26 MHz clock its time points fell on
+an exact 10 ns grid, and the interpolation error landed near the 11th and
+13th harmonics, outside the 2nd to 9th that the measure sums. The deck keeps
+the thd bench's clock, whose edges set the time points as they do there.

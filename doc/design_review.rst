@@ -205,3 +205,120 @@ The table below lists the cases found on a second reading of the plan.
        precharge.
      - Both return the nearest code. The arming at period 17 fails both
        (checked once on a copy of the logic).
+
+4. Review of the first landing
+==============================
+
+The first landing was read again against the plan and its benches. The table
+below lists the repairs that came of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 24 24 22
+
+   * - No.
+     - Failing case
+     - Fix
+     - Covering test or run
+     - Result
+   * - 1
+     - The ota_unity bench started with en low, so the power-down clamps
+       held the outputs at 0 V and it measured recovery from all-low.
+     - A second OTA starts enabled with its outputs, first stage, bias gate
+       and fold-sink gate set to the all-high state by ``.ic``; the figure is
+       the worse of the two cases.
+     - ota_unity bench at the three corners (run C3) and at the four
+       crossings (run X2); a scratch copy without the steering pair.
+     - See the README's run C3. The scratch copy stays latched at 1.80 V
+       and prints no figure, while the old case alone still printed one.
+   * - 2
+     - In the stability bench a failed ``meas`` keeps its previous value, so
+       a missing crossing in one case could print another case's margin.
+     - Not done yet.
+     - None yet.
+     - Open. Each case's crossover is still checked before its margin is
+       printed, but a failed phase lookup is not.
+   * - 3
+     - The start-up bench released both outputs of each integrator from the
+       same level, so only the common-mode loop was tested.
+     - Two more filters start with their outputs at opposite rails (split,
+       and alternate between integrators) with the inputs at vcm; settle_us
+       is the worst of the three cases against fixed targets.
+     - Row startup (run C3); a scratch copy with the INT1-to-INT2 resistors
+       swapped.
+     - See run C3. The swapped copy latches and prints no settle_us, while
+       the supply-ramp case alone still printed 1.13 us.
+   * - 4
+     - The timer's OTA works in unity gain through discharge and precharge,
+       and no stability figure covers that loop (a probe gave 38 to 51 deg).
+     - Not done yet. A damping network switched in with the unity switches
+       is being sized.
+     - None yet.
+     - Open, listed in the pending list as timer_unity_loop.
+   * - 5
+     - THD at ss was printed as -102.6 dB, near the simulation's floor.
+     - The floor was measured with a linear ladder of res_high_po and
+       cap_mim_m3_1 in place of the filter (benches/thd_floor.sp,
+       ``make thd-floor``).
+     - Run F1.
+     - The chain's floor is -110.1 dB at ss_1v70_m40c at the thd bench's
+       step, and falls with the step (-117.9 dB at 5 ns). The thd bench
+       gains only 2 dB at 5 ns, so its figure is mostly the circuit's own
+       residue with ngspice's linear res_high_po, not the floor alone. THD
+       is stated as below -100 dB.
+
+5. Review of the drawn timer core
+=================================
+
+The plan's change for drawing the timer core was reviewed before the layout
+was drawn. The table below lists its findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 24 24 22
+
+   * - No.
+     - Failing case
+     - Fix
+     - Covering test or run
+     - Result
+   * - 1
+     - Splitting the core would drop the OTA and comparator from the cal
+       bench's cell list, and seven rows would fail.
+     - The cal bench lists ota, bank, comparator, bias, timer_core and
+       timer_control, in both configurations.
+     - ``signoff run`` (run C3) and the crossing runs (run X2).
+     - Every row of the cal bench is printed at every corner.
+   * - 2
+     - The extraction adds about 4.6 % of capacitance between the plates of
+       the timer's array alone, which would move the code by two.
+     - The bank carries the extracted terms per unit between the same nets,
+       the filter the cross-side terms; the trim is unchanged.
+     - Cal bench at every corner (run C3), at the crossings (run X2), and at
+       tt on the schematic and the extraction (runs C1 and E1).
+     - At tt the code moved from 12 to 10 and stayed ideal, the cut-off
+       from 1.9992 to 2.0019 MHz (design note 5.4).
+   * - 3
+     - A circuit fault aimed at the model's agreement cannot fail it.
+     - The model and its fault come with the model bench.
+     - Not built yet.
+     - Listed in the pending list.
+   * - 4
+     - The logic bench cannot run over corners.
+     - The logic bench around the model takes stated synthetic parameters.
+     - Not built yet.
+     - Listed in the pending list.
+   * - 5
+     - The timer's OTA has about 40 deg of margin in its unity-gain phase.
+     - As finding 4 of section 4.
+     - None yet.
+     - Open.
+   * - 6
+     - Minor: the generators draw res_high_po only at the kit's widths; the
+       wires between the core and its OTA and comparator need estimates;
+       faults should aim at short benches.
+     - The 1.0 um strips are drawn with the 1p41 generator given w and wmin
+       of 1.0; timer.spice holds the wire estimates; the faults aim at the
+       power row (one corner) and at LVS.
+     - LVS of timer_core and the faults check (run C3).
+     - LVS matches, and both faults are caught.
