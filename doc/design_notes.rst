@@ -231,7 +231,12 @@ capacitance from 7.33 to 7.82 pF (runs L1 and E1). The bank carries the same
 terms per unit between the same nets, and the filter the cross-side terms, so
 the calibration follows: at tt the final code moved from 12 to 10, which is
 again the ideal code, and the cut-off from 1.9992 to 2.0019 MHz (+0.14 %,
-run E1 against C1). The timer's trim was not derived again.
+run E1 against C1). The timer's trim was not derived again. The timer's array
+carries a little more than the bank at code 10 to 12 (6.6 % against 5.3 %),
+because the tracks of its off bits and its plate wiring couple to vgp too, so
+at ff_1v90_105c the search ends one code below the ideal one (code 20
+against 21, 2.0218 MHz, run C3). Every code moved down by about two, and at
+high passives, ff, 105 C the search now ends at code 0 (run X2).
 
 6. Bench repairs
 ================

@@ -227,10 +227,12 @@ below lists the repairs that came of it.
      - A second OTA starts enabled with its outputs, first stage, bias gate
        and fold-sink gate set to the all-high state by ``.ic``; the figure is
        the worse of the two cases.
-     - ota_unity bench at the three corners (run C3) and at the four
-       crossings (run X2); a scratch copy without the steering pair.
-     - See the README's run C3. The scratch copy stays latched at 1.80 V
-       and prints no figure, while the old case alone still printed one.
+     - ota_unity bench at the three corners (run R1) and at the four
+       crossings (run X3); a scratch copy without the steering pair.
+     - R1: 1.071, 1.413 and 1.063 us at tt, ss_1v70_m40c and ff_1v90_105c,
+       the all-high case the worse at each. X3: 1.03 to 1.36 us. The
+       scratch copy stays latched at 1.80 V and prints no figure, while the
+       old case alone still printed one.
    * - 2
      - In the stability bench a failed ``meas`` keeps its previous value, so
        a missing crossing in one case could print another case's margin.
@@ -246,8 +248,10 @@ below lists the repairs that came of it.
        is the worst of the three cases against fixed targets.
      - Row startup (run C3); a scratch copy with the INT1-to-INT2 resistors
        swapped.
-     - See run C3. The swapped copy latches and prints no settle_us, while
-       the supply-ramp case alone still printed 1.13 us.
+     - C3: 1.413, 1.732 and 1.144 us at tt, ss_1v70_m40c and
+       ff_1v90_105c. X3: 1.11 to 1.82 us. The swapped copy latches and
+       prints no settle_us, while the supply-ramp case alone still printed
+       1.13 us.
    * - 4
      - The timer's OTA works in unity gain through discharge and precharge,
        and no stability figure covers that loop (a probe gave 38 to 51 deg).
@@ -297,7 +301,11 @@ was drawn. The table below lists its findings.
      - Cal bench at every corner (run C3), at the crossings (run X2), and at
        tt on the schematic and the extraction (runs C1 and E1).
      - At tt the code moved from 12 to 10 and stayed ideal, the cut-off
-       from 1.9992 to 2.0019 MHz (design note 5.4).
+       from 1.9992 to 2.0019 MHz (design note 5.4). C3: code error 0, 0 and
+       -1 at tt, ss_1v70_m40c and ff_1v90_105c, cut-off 2.0019 to
+       2.0248 MHz. X2: the ideal code at all four crossings, but code 0 at
+       high passives, ff, 105 C, which leaves the bank no range there
+       (pending as bank_range_high_rc).
    * - 3
      - A circuit fault aimed at the model's agreement cannot fail it.
      - The model and its fault come with the model bench.
