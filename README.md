@@ -133,7 +133,16 @@ its match unit). The unit pitch is 17.2 um by 11.0 um. It passes DRC in the
 kit's KLayout deck and in Magic's full rules and matches in LVS (runs L1 and
 C3).
 
-TIMER_MISMATCH_TEXT
+In the 100-sample timer mismatch run T3 (`make timer-mismatch`, tt, on the
+extraction) the first crossing lies from 81.27 to 82.02 clock periods (sigma
+0.161 period). Over the same sample's own R C it lies from 0.9881 to 0.9959,
+mean 0.9926, with a sigma of 0.00188 (3 sigma 0.57 %), against 0.58 % for
+the budget's random terms that the timer alone carries (comparator offset
+and the OTA's residue after storage). The ratio moves by -0.0017 per
+millivolt of the OTA's held offset (sigma 0.68 mV) and by +0.0017 per
+millivolt of the comparator's input at its decision (sigma 0.86 mV). R
+varies by 0.05 % and C by 0.006 % over the samples, so the kit's mismatch of
+the passives barely shows here.
 
 The longest bench is thd at ss_1v70_m40c. The whole of `.ci/run` on a fresh
 clone with an empty HOME took 17 min 52 s (run C3) on 8 cores, with the
