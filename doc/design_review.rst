@@ -54,8 +54,10 @@ The table below lists the serious findings.
      - C1: 10 samples from 1.9947 to 2.0035 MHz (within 0.3 %). Run T2,
        100 samples of the timer bench at tt: first crossing 76.75 to 77.43
        periods, sigma 0.126 period (3 sigma 0.49 %), and 0.126 period
-       earlier for each millivolt of the OTA's held offset. The comparator's
-       own offset and each sample's R C are not yet printed.
+       earlier for each millivolt of the OTA's held offset. Run T3, the
+       same on the extraction with each sample's own R C: crossing over R C
+       0.9881 to 0.9959, 3 sigma 0.57 % against 0.58 % budgeted for the
+       comparator offset and the OTA's residue.
    * - 3
      - A late or missing crossing was taken as the next cycle's crossing
        (code 8 against 3, and 8 against 1).
@@ -96,8 +98,9 @@ The table below lists the serious findings.
      - T1: outputs within 1.2 mV of each other at period 15, precharge error
        below 0.003 %, virtual grounds kicked by 152 to 187 mV at the
        switching and recovered, first and settled crossings 76.97 to 77.43
-       periods, equal within 0.01 period in each sample. The crossing is not
-       yet compared with a measured R C.
+       periods, equal within 0.01 period in each sample. Row timer_rc of the
+       timer core's configuration compares the crossing with the core's own
+       R C: 0.9929 at tt on the extraction (runs L1, C3).
    * - 6
      - Centring the filter's OTA shift in Ra was undone by the calibration.
      - serious
