@@ -241,46 +241,34 @@ end
 * ----------------------------------------------------------------------------
 * Phase margins
 * ----------------------------------------------------------------------------
+* Every case has its own measure names. A failed meas keeps an old value, so a
+* shared name would let one case print another's margin; with its own names a
+* case whose measure fails leaves an undefined vector, and the error voids
+* the run.
 let dm_worst = 1000
 let cm_worst = 1000
-let missing  = 0
 foreach c $cases
-  let dm_hz = 0
-  let cm_hz = 0
-  meas ac dm_hz when dmdb_{$c}=0 fall=1
-  meas ac cm_hz when cmdb_{$c}=0 fall=1
-  if dm_hz gt 0
-    let dm_deg = 0
-    meas ac dm_deg find dmdeg_{$c} at=dm_hz
-    let margin = 180 + dm_deg
-    let dm_pm_{$c} = margin
-    let dm_fc_mhz_{$c} = dm_hz/1e6
-    print dm_pm_{$c} dm_fc_mhz_{$c}
-    if margin lt dm_worst
-      let dm_worst = margin
-    end
-  else
-    let missing = missing + 1
+  meas ac dm_hz_{$c} when dmdb_{$c}=0 fall=1
+  meas ac cm_hz_{$c} when cmdb_{$c}=0 fall=1
+  meas ac dm_deg_{$c} find dmdeg_{$c} at=dm_hz_{$c}
+  meas ac cm_deg_{$c} find cmdeg_{$c} at=cm_hz_{$c}
+  let dm_pm_{$c} = 180 + dm_deg_{$c}
+  let cm_pm_{$c} = 180 + cm_deg_{$c}
+  let dm_fc_mhz_{$c} = dm_hz_{$c}/1e6
+  let cm_fc_mhz_{$c} = cm_hz_{$c}/1e6
+  print dm_pm_{$c} dm_fc_mhz_{$c} cm_pm_{$c} cm_fc_mhz_{$c}
+  let dm_margin = dm_pm_{$c}
+  let cm_margin = cm_pm_{$c}
+  if dm_margin lt dm_worst
+    let dm_worst = dm_margin
   end
-  if cm_hz gt 0
-    let cm_deg = 0
-    meas ac cm_deg find cmdeg_{$c} at=cm_hz
-    let margin = 180 + cm_deg
-    let cm_pm_{$c} = margin
-    let cm_fc_mhz_{$c} = cm_hz/1e6
-    print cm_pm_{$c} cm_fc_mhz_{$c}
-    if margin lt cm_worst
-      let cm_worst = margin
-    end
-  else
-    let missing = missing + 1
+  if cm_margin lt cm_worst
+    let cm_worst = cm_margin
   end
 end
-if missing eq 0
-  let dm_pm_deg = dm_worst
-  let cm_pm_deg = cm_worst
-  print dm_pm_deg cm_pm_deg
-end
+let dm_pm_deg = dm_worst
+let cm_pm_deg = cm_worst
+print dm_pm_deg cm_pm_deg
 .endc
 
 .end
