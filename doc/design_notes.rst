@@ -257,3 +257,13 @@ The first floor deck, a linear RC ladder in place of the filter, read
 an exact 10 ns grid, and the interpolation error landed near the 11th and
 13th harmonics, outside the 2nd to 9th that the measure sums. The deck keeps
 the thd bench's clock, whose edges set the time points as they do there.
+
+6.3 One case's margin printed for another
+-----------------------------------------
+
+The stability bench measured every case's crossover and phase under shared
+names inside one loop. A failed ``meas`` keeps the value of the last case
+that succeeded, so a missing crossover could print another case's margin, and
+a failed phase lookup a margin of 180 deg. Each case now has its own names. A
+scratch copy with the sweep cut at 145 MHz, so that one case's crossover is
+missing, made ngspice report an invalid vector, and signoff voided the run.

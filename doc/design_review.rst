@@ -239,10 +239,13 @@ below lists the repairs that came of it.
    * - 2
      - In the stability bench a failed ``meas`` keeps its previous value, so
        a missing crossing in one case could print another case's margin.
-     - Not done yet.
-     - None yet.
-     - Open. Each case's crossover is still checked before its margin is
-       printed, but a failed phase lookup is not.
+     - Every case has its own measure names, so a failed measure leaves an
+       undefined vector, and the ngspice error voids the run.
+     - Stability bench at the three corners (run C4 and the landing's CI);
+       a scratch copy with the sweep cut at 145 MHz.
+     - The figures are unchanged (85.45 and 73.24 deg at tt). In the scratch
+       copy int1_c0's crossover at 148 MHz is missing, and signoff reports
+       both stability rows as not measured at tt.
    * - 3
      - The start-up bench released both outputs of each integrator from the
        same level, so only the common-mode loop was tested.
