@@ -169,7 +169,7 @@ The figures in this file and in doc/ name one of these runs.
 | R1 | `signoff sim signoff/costif.toml ota_unity` and `... startup`, at the three corners, on the schematic | 2026-12-23 10:02 to 10:18 | the decks of e7524ac |
 | X3 | `signoff sim benches/crossing.toml BENCH --samples 0` for ota, ota_unity, comparator and startup, on the schematic | 2026-12-23 10:14 | the decks of e7524ac, before the banks took the extracted terms |
 | F1 | `signoff sim benches/thd_floor.toml thd_floor` | 2026-12-23 10:19 | the decks of e7524ac |
-| C4 | `signoff sim signoff/costif.toml stability` at the three corners, after each case got its own measure names | 2026-12-23 13:15 | the bench of the commit after 0a3229a's records |
+| C4 | `signoff sim signoff/costif.toml stability` at the three corners, after each case got its own measure names | 2026-12-23 13:15 | 20cc75e |
 | E1 | `signoff sim signoff/costif.toml timer --corner tt`, then `... cal --corner tt`, on the extraction | 2026-12-23 12:45 | 1941b58 |
 | L1 | `signoff run signoff/timer_core.toml -j 3` | 2026-12-23 12:45 | 1941b58 |
 | C3 | `.ci/run` on a fresh clone with an empty HOME and a copy of shared beside it | 2026-12-23 12:49 | 0a3229a |
