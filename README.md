@@ -145,8 +145,11 @@ varies by 0.05 % and C by 0.006 % over the samples, so the kit's mismatch of
 the passives barely shows here.
 
 The longest bench is thd at ss_1v70_m40c. The whole of `.ci/run` on a fresh
-clone with an empty HOME took 17 min 52 s (run C3) on 8 cores, with the
-crossing and mismatch runs of this section running beside it.
+clone with an empty HOME took 17 min 52 s in run C3, with the crossing and
+mismatch runs of this section running beside it on the same 8 cores, and
+9 min 51 s in run C5 with the machine otherwise idle, from the start of the
+clone to the last line of its log. Run C5 printed every figure of the table
+above unchanged.
 
 What is not met or not built yet is listed in `signoff/pending`, which CI
 prints: the timer's unity-gain loop in the stability bench, the bank's range
@@ -170,6 +173,7 @@ The figures in this file and in doc/ name one of these runs.
 | X3 | `signoff sim benches/crossing.toml BENCH --samples 0` for ota, ota_unity, comparator and startup, on the schematic | 2026-12-23 10:14 | the decks of e7524ac, before the banks took the extracted terms |
 | F1 | `signoff sim benches/thd_floor.toml thd_floor` | 2026-12-23 10:19 | the decks of e7524ac |
 | C4 | `signoff sim signoff/costif.toml stability` at the three corners, after each case got its own measure names | 2026-12-23 13:15 | 20cc75e |
+| C5 | `.ci/run` on a fresh clone with an empty HOME and a copy of shared beside it | 2026-12-23 13:15 | de14894 |
 | E1 | `signoff sim signoff/costif.toml timer --corner tt`, then `... cal --corner tt`, on the extraction | 2026-12-23 12:45 | 1941b58 |
 | L1 | `signoff run signoff/timer_core.toml -j 3` | 2026-12-23 12:45 | 1941b58 |
 | C3 | `.ci/run` on a fresh clone with an empty HOME and a copy of shared beside it | 2026-12-23 12:49 | 0a3229a |
