@@ -82,7 +82,13 @@ ss_1v70_m40c and ff_1v90_105c where the row names all three.
 | logic_reset, unknown outputs | at most 0 | 0 | | Icarus | C3 |
 | flow_setup, flow_hold (ns), flow_route | at least 0, at most 0 | not built | | | pending |
 
-The stability rows still cover the filter's integrators only. The timer's OTA
+The stability_differential figure above is not a true margin. A check of
+the bench's current test on a loop with a known answer found the wrong sign in
+its returned current. With the sign corrected the filter's OTAs give 54.7,
+46.0 and 50.0 deg at tt, ss_1v70_m40c and ff_1v90_105c, against 60 deg. The
+corrected bench is not landed yet, and the case is listed in the pending list
+as stability_sign. The stability rows still cover the filter's integrators
+only. The timer's OTA
 in its unity-gain phases (discharge and precharge) is not yet in the
 stability bench, and a probe put its differential margin near 40 to 51 deg,
 below the 60 deg of stability_differential. It is listed in the pending list
