@@ -135,7 +135,9 @@ The table below lists the minor findings.
        side).
      - Benches load each OTA in place.
      - Stability bench, each OTA in its integrator at codes 0 and 31.
-     - C1: differential margin at least 75.3 deg, common mode at least
+     - C1, from a current test whose returned current has the wrong sign
+       (pending as stability_sign; corrected, the differential margin is
+       46.0 to 54.7 deg and unmet): differential margin at least 75.3 deg, common mode at least
        70.5 deg.
    * - 2
      - The timer resistor's own capacitance grows with its width.

@@ -72,7 +72,7 @@ ss_1v70_m40c and ff_1v90_105c where the row names all three.
 | power, tt only (mW) | at most 9.0 | 5.26 | 5.26 | extracted timer (off), schematic filter | C3 |
 | function_typical, gain at 2.00 MHz (dB) | -4.3 to -2.0 | -2.980 | -2.980 | extracted timer, schematic filter | C3 |
 | function, gain at 2.00 MHz (dB) | -4.3 to -2.0 | -2.980 | -2.666 (ss) | extracted timer, schematic filter | C3 |
-| stability_differential, filter loops only (deg) | at least 60 | 85.4 | 73.9 (ff) | schematic | C3 |
+| stability_differential, filter loops only (deg) | at least 60 | 85.4 as printed, 54.7 with the sign corrected | 73.9 (ff) as printed, 46.0 (ss) corrected: unmet | schematic | C3; corrected figures from a bench not yet landed |
 | stability_common_mode (deg) | at least 45 | 73.2 | 70.4 (ss) | schematic | C3 |
 | startup, worst of ramp, split and alternate starts (us) | at most 10 | 1.413 | 1.732 (ss) | schematic | C3 |
 | timer_rc, crossing over the core's own R C (timer core's configuration) | 0.99 to 1.01 | 0.9929 | within the limit at all three corners | extracted timer | L1, C3 |
