@@ -1,11 +1,14 @@
-* stability.sp  Loop gain of each OTA in its integrator
+Loop gain of every OTA in its filter and timer loops
 * ============================================================================
-* stability.sp  Loop gain of each OTA in its integrator
+* stability.sp  Loop gain of every OTA in its filter and timer loops
 * ============================================================================
 
 .include ../circuits/ota.spice
 .include ../circuits/bank.spice
 .include ../circuits/bias.spice
+.include ../circuits/comparator.spice
+.include ../circuits/timer_control.spice
+.include ../circuits/timer_core.spice
 .param vdd=1.8
 
 * ----------------------------------------------------------------------------
@@ -111,6 +114,39 @@ cwireoutn   outn     vss  40f
 .ends integrator3
 
 * ----------------------------------------------------------------------------
+* Timer
+* ----------------------------------------------------------------------------
+* The cells and wire loads of circuits/timer.spice, with the core's virtual
+* grounds and the OTA inputs on ports of their own for the loop break. Keep
+* the two in step. Integrate is held low, so the OTA stays in unity gain.
+
+.subckt timerloop groundp groundn inp inn outp outn ref ib_ota ib_cmp en discharge precharge
++                 code0 code1 code2 code3 code4 vcm vdd vss
+xcontrol    en  discharge  precharge  vss  decision  ib_ota
++           on  off  short  charge  charge_bar  connect  connect_bar  unity  rest
++           cross  groundp  groundn  vdd  vss  timer_control
+xcore       vcm  off  short  charge  charge_bar  connect  connect_bar  unity  rest
++           code0  code1  code2  code3  code4  groundp  groundn  outp  outn  platep  platen
++           taphigh  taplow
++           vdd  vss  timer_core
+xamplifier  inp  inn  outp  outn  ref  ib_ota  on  vdd  vss  ota
+xcomparator platen  platep  decision  ib_cmp  on  vdd  vss  comparator
+
+cwirevgp    groundp      vss  15f
+cwirevgn    groundn      vss  15f
+cwireoutp   outp         vss  15f
+cwireoutn   outn         vss  15f
+cwireplatep platep       vss  10f
+cwireplaten platen       vss  10f
+cwireon     on           vss  5f
+cwireoff    off          vss  5f
+cwiredecide decision     vss  5f
+
+* Counter input
+ccross      cross        vss  10f
+.ends timerloop
+
+* ----------------------------------------------------------------------------
 * Supply, bias and codes
 * ----------------------------------------------------------------------------
 vsupply     vdd      0        {vdd}
@@ -124,8 +160,19 @@ xsecond     ibias2   vdd      ib6  vdd  vdd  vdd  vdd  vcm2  vdd  vss  bias
 rhigh       high     vdd      100
 rlow        low      vss      100
 
+* One bias cell for each timer, through its switched timer outputs
+itimer1     vdd      timerbias1  10u
+itimer2     vdd      timerbias2  10u
+itimer3     vdd      timerbias3  10u
+itimer4     vdd      timerbias4  10u
+xtimerbias1 timerbias1  vdd  vdd  vdd  vdd  ibota1  ibcomparator1  vcmtimer1  vdd  vss  bias
+xtimerbias2 timerbias2  vdd  vdd  vdd  vdd  ibota2  ibcomparator2  vcmtimer2  vdd  vss  bias
+xtimerbias3 timerbias3  vdd  vdd  vdd  vdd  ibota3  ibcomparator3  vcmtimer3  vdd  vss  bias
+xtimerbias4 timerbias4  vdd  vdd  vdd  vdd  ibota4  ibcomparator4  vcmtimer4  vdd  vss  bias
+
 * The far ends read vcm through a low-pass, so they are AC ground while a test
-* signal sits on one amplifier's reference input.
+* signal sits on one amplifier's reference input. The timer cores' vcm pins
+* are on the same quiet copy.
 rquiet      vcm      quiet    1meg
 cquiet      quiet    vss      1u
 edriver     middle   0        quiet  0  1
@@ -144,45 +191,80 @@ xint2_c31   int2_c31_gp int2_c31_gn int2_c31_ip int2_c31_in int2_c31_op int2_c31
 xint3_c0    int3_c0_gp  int3_c0_gn  int3_c0_ip  int3_c0_in  int3_c0_op  int3_c0_on  int3_c0_ref  ib5  low   low   low   low   low   middle  vdd  vss  integrator3
 xint3_c31   int3_c31_gp int3_c31_gn int3_c31_ip int3_c31_in int3_c31_op int3_c31_on int3_c31_ref ib6  high  high  high  high  high  middle  vdd  vss  integrator3
 
-vbreak_int1_c0_p   int1_c0_gp   int1_c0_ip   dc 0  ac 0
-vbreak_int1_c0_n   int1_c0_gn   int1_c0_in   dc 0  ac 0
-iinject_int1_c0_p  0            int1_c0_ip   dc 0  ac 0
-iinject_int1_c0_n  0            int1_c0_in   dc 0  ac 0
-vref_int1_c0       vcm          int1_c0_ref  dc 0  ac 0
+* Timer held in discharge or in precharge by its phase pins (en, discharge,
+* precharge), at codes 0 and 31
+xdischarge_c0  discharge_c0_gp  discharge_c0_gn  discharge_c0_ip  discharge_c0_in  discharge_c0_op  discharge_c0_on
++              discharge_c0_ref  ibota1  ibcomparator1  high  high  low   low   low   low   low   low   middle  vdd  vss  timerloop
+xdischarge_c31 discharge_c31_gp discharge_c31_gn discharge_c31_ip discharge_c31_in discharge_c31_op discharge_c31_on
++              discharge_c31_ref ibota2 ibcomparator2  high  high  low   high  high  high  high  high  middle  vdd  vss  timerloop
+xprecharge_c0  precharge_c0_gp  precharge_c0_gn  precharge_c0_ip  precharge_c0_in  precharge_c0_op  precharge_c0_on
++              precharge_c0_ref  ibota3  ibcomparator3  high  low   high  low   low   low   low   low   middle  vdd  vss  timerloop
+xprecharge_c31 precharge_c31_gp precharge_c31_gn precharge_c31_ip precharge_c31_in precharge_c31_op precharge_c31_on
++              precharge_c31_ref ibota4 ibcomparator4  high  low   high  high  high  high  high  high  middle  vdd  vss  timerloop
 
-vbreak_int1_c31_p  int1_c31_gp  int1_c31_ip  dc 0  ac 0
-vbreak_int1_c31_n  int1_c31_gn  int1_c31_in  dc 0  ac 0
-iinject_int1_c31_p 0            int1_c31_ip  dc 0  ac 0
-iinject_int1_c31_n 0            int1_c31_in  dc 0  ac 0
-vref_int1_c31      vcm          int1_c31_ref dc 0  ac 0
+vbreak_int1_c0_p        int1_c0_gp        int1_c0_ip        dc 0  ac 0
+vbreak_int1_c0_n        int1_c0_gn        int1_c0_in        dc 0  ac 0
+iinject_int1_c0_p       0                 int1_c0_ip        dc 0  ac 0
+iinject_int1_c0_n       0                 int1_c0_in        dc 0  ac 0
+vref_int1_c0            vcm               int1_c0_ref       dc 0  ac 0
 
-vbreak_int2_c0_p   int2_c0_gp   int2_c0_ip   dc 0  ac 0
-vbreak_int2_c0_n   int2_c0_gn   int2_c0_in   dc 0  ac 0
-iinject_int2_c0_p  0            int2_c0_ip   dc 0  ac 0
-iinject_int2_c0_n  0            int2_c0_in   dc 0  ac 0
-vref_int2_c0       vcm          int2_c0_ref  dc 0  ac 0
+vbreak_int1_c31_p       int1_c31_gp       int1_c31_ip       dc 0  ac 0
+vbreak_int1_c31_n       int1_c31_gn       int1_c31_in       dc 0  ac 0
+iinject_int1_c31_p      0                 int1_c31_ip       dc 0  ac 0
+iinject_int1_c31_n      0                 int1_c31_in       dc 0  ac 0
+vref_int1_c31           vcm               int1_c31_ref      dc 0  ac 0
 
-vbreak_int2_c31_p  int2_c31_gp  int2_c31_ip  dc 0  ac 0
-vbreak_int2_c31_n  int2_c31_gn  int2_c31_in  dc 0  ac 0
-iinject_int2_c31_p 0            int2_c31_ip  dc 0  ac 0
-iinject_int2_c31_n 0            int2_c31_in  dc 0  ac 0
-vref_int2_c31      vcm          int2_c31_ref dc 0  ac 0
+vbreak_int2_c0_p        int2_c0_gp        int2_c0_ip        dc 0  ac 0
+vbreak_int2_c0_n        int2_c0_gn        int2_c0_in        dc 0  ac 0
+iinject_int2_c0_p       0                 int2_c0_ip        dc 0  ac 0
+iinject_int2_c0_n       0                 int2_c0_in        dc 0  ac 0
+vref_int2_c0            vcm               int2_c0_ref       dc 0  ac 0
 
-vbreak_int3_c0_p   int3_c0_gp   int3_c0_ip   dc 0  ac 0
-vbreak_int3_c0_n   int3_c0_gn   int3_c0_in   dc 0  ac 0
-iinject_int3_c0_p  0            int3_c0_ip   dc 0  ac 0
-iinject_int3_c0_n  0            int3_c0_in   dc 0  ac 0
-vref_int3_c0       vcm          int3_c0_ref  dc 0  ac 0
+vbreak_int2_c31_p       int2_c31_gp       int2_c31_ip       dc 0  ac 0
+vbreak_int2_c31_n       int2_c31_gn       int2_c31_in       dc 0  ac 0
+iinject_int2_c31_p      0                 int2_c31_ip       dc 0  ac 0
+iinject_int2_c31_n      0                 int2_c31_in       dc 0  ac 0
+vref_int2_c31           vcm               int2_c31_ref      dc 0  ac 0
 
-vbreak_int3_c31_p  int3_c31_gp  int3_c31_ip  dc 0  ac 0
-vbreak_int3_c31_n  int3_c31_gn  int3_c31_in  dc 0  ac 0
-iinject_int3_c31_p 0            int3_c31_ip  dc 0  ac 0
-iinject_int3_c31_n 0            int3_c31_in  dc 0  ac 0
-vref_int3_c31      vcm          int3_c31_ref dc 0  ac 0
+vbreak_int3_c0_p        int3_c0_gp        int3_c0_ip        dc 0  ac 0
+vbreak_int3_c0_n        int3_c0_gn        int3_c0_in        dc 0  ac 0
+iinject_int3_c0_p       0                 int3_c0_ip        dc 0  ac 0
+iinject_int3_c0_n       0                 int3_c0_in        dc 0  ac 0
+vref_int3_c0            vcm               int3_c0_ref       dc 0  ac 0
+
+vbreak_int3_c31_p       int3_c31_gp       int3_c31_ip       dc 0  ac 0
+vbreak_int3_c31_n       int3_c31_gn       int3_c31_in       dc 0  ac 0
+iinject_int3_c31_p      0                 int3_c31_ip       dc 0  ac 0
+iinject_int3_c31_n      0                 int3_c31_in       dc 0  ac 0
+vref_int3_c31           vcm               int3_c31_ref      dc 0  ac 0
+
+vbreak_discharge_c0_p   discharge_c0_gp   discharge_c0_ip   dc 0  ac 0
+vbreak_discharge_c0_n   discharge_c0_gn   discharge_c0_in   dc 0  ac 0
+iinject_discharge_c0_p  0                 discharge_c0_ip   dc 0  ac 0
+iinject_discharge_c0_n  0                 discharge_c0_in   dc 0  ac 0
+vref_discharge_c0       vcm               discharge_c0_ref  dc 0  ac 0
+
+vbreak_discharge_c31_p  discharge_c31_gp  discharge_c31_ip  dc 0  ac 0
+vbreak_discharge_c31_n  discharge_c31_gn  discharge_c31_in  dc 0  ac 0
+iinject_discharge_c31_p 0                 discharge_c31_ip  dc 0  ac 0
+iinject_discharge_c31_n 0                 discharge_c31_in  dc 0  ac 0
+vref_discharge_c31      vcm               discharge_c31_ref dc 0  ac 0
+
+vbreak_precharge_c0_p   precharge_c0_gp   precharge_c0_ip   dc 0  ac 0
+vbreak_precharge_c0_n   precharge_c0_gn   precharge_c0_in   dc 0  ac 0
+iinject_precharge_c0_p  0                 precharge_c0_ip   dc 0  ac 0
+iinject_precharge_c0_n  0                 precharge_c0_in   dc 0  ac 0
+vref_precharge_c0       vcm               precharge_c0_ref  dc 0  ac 0
+
+vbreak_precharge_c31_p  precharge_c31_gp  precharge_c31_ip  dc 0  ac 0
+vbreak_precharge_c31_n  precharge_c31_gn  precharge_c31_in  dc 0  ac 0
+iinject_precharge_c31_p 0                 precharge_c31_ip  dc 0  ac 0
+iinject_precharge_c31_n 0                 precharge_c31_in  dc 0  ac 0
+vref_precharge_c31      vcm               precharge_c31_ref dc 0  ac 0
 
 .control
 set num_threads=1
-set cases = ( int1_c0 int1_c31 int2_c0 int2_c31 int3_c0 int3_c31 )
+set cases = ( int1_c0 int1_c31 int2_c0 int2_c31 int3_c0 int3_c31 discharge_c0 discharge_c31 precharge_c0 precharge_c31 )
 op
 
 * ----------------------------------------------------------------------------
@@ -205,12 +287,14 @@ foreach c $cases
   alter iinject_{$c}_n acmag=-0.5
 end
 
-* Current test: Ti = returned over forward current, differential
+* Current test: Ti = returned over forward current, differential. A break
+* source's current flows from the return side into the amplifier input, so
+* the current returned to the core or bank side is its negative.
 ac dec 40 1k 2g
 set currentrun = $curplot
 foreach c $cases
-  let returned = i(vbreak_{$c}_p) - i(vbreak_{$c}_n)
-  let ti_{$c} = returned/(1 + returned)
+  let returned = i(vbreak_{$c}_n) - i(vbreak_{$c}_p)
+  let ti_{$c} = returned/(1 - returned)
   let tv_{$c} = {$voltagerun}.tv_{$c}
   let t_{$c} = (tv_{$c}*ti_{$c} - 1)/(tv_{$c} + ti_{$c} + 2)
   let dmdb_{$c} = db(t_{$c})
@@ -241,34 +325,39 @@ end
 * ----------------------------------------------------------------------------
 * Phase margins
 * ----------------------------------------------------------------------------
-* Every case has its own measure names. A failed meas keeps an old value, so a
-* shared name would let one case print another's margin; with its own names a
-* case whose measure fails leaves an undefined vector, and the error voids
-* the run.
+* Each case's measures carry its own names and are never set beforehand. A
+* crossing or phase that is not found leaves its name undefined, and the
+* next let stops with an ngspice error instead of reusing another case's value.
+* A case counts as measured only when both its margins exist, and the worst
+* is printed only when every case counts.
 let dm_worst = 1000
 let cm_worst = 1000
+let expected = 0
+let measured = 0
 foreach c $cases
+  let expected = expected + 1
   meas ac dm_hz_{$c} when dmdb_{$c}=0 fall=1
-  meas ac cm_hz_{$c} when cmdb_{$c}=0 fall=1
   meas ac dm_deg_{$c} find dmdeg_{$c} at=dm_hz_{$c}
+  meas ac cm_hz_{$c} when cmdb_{$c}=0 fall=1
   meas ac cm_deg_{$c} find cmdeg_{$c} at=cm_hz_{$c}
   let dm_pm_{$c} = 180 + dm_deg_{$c}
   let cm_pm_{$c} = 180 + cm_deg_{$c}
   let dm_fc_mhz_{$c} = dm_hz_{$c}/1e6
   let cm_fc_mhz_{$c} = cm_hz_{$c}/1e6
   print dm_pm_{$c} dm_fc_mhz_{$c} cm_pm_{$c} cm_fc_mhz_{$c}
-  let dm_margin = dm_pm_{$c}
-  let cm_margin = cm_pm_{$c}
-  if dm_margin lt dm_worst
-    let dm_worst = dm_margin
+  if dm_pm_$c lt dm_worst
+    let dm_worst = dm_pm_{$c}
   end
-  if cm_margin lt cm_worst
-    let cm_worst = cm_margin
+  if cm_pm_$c lt cm_worst
+    let cm_worst = cm_pm_{$c}
   end
+  let measured = measured + 1 + 0*dm_pm_{$c} + 0*cm_pm_{$c}
 end
-let dm_pm_deg = dm_worst
-let cm_pm_deg = cm_worst
-print dm_pm_deg cm_pm_deg
+if measured eq expected
+  let dm_pm_deg = dm_worst
+  let cm_pm_deg = cm_worst
+  print dm_pm_deg cm_pm_deg
+end
 .endc
 
 .end

@@ -61,7 +61,7 @@ rlow        low              0                100
 * sample, so R and C are those that made this crossing.
 xcontrol    en  discharge  precharge  integrate  decision  ib_ota
 +           on  off  short  charge  charge_bar  connect  connect_bar  unity  rest
-+           cross  vdd  0  timer_control
++           cross  vgp  vgn  vdd  0  timer_control
 xcore       vcm  off  short  charge  charge_bar  connect  connect_bar  unity  rest
 +           low  low  high  high  low  vgp  vgn  outp  outn  platep  platen
 +           taphigh  taplow  vdd  0  timer_core

@@ -10,7 +10,7 @@
 * ----------------------------------------------------------------------------
 xcontrol    en  discharge  precharge  integrate  decision  ib_ota
 +           on  off  short  charge  charge_bar  connect  connect_bar  unity  rest
-+           cross  vdd  vss  timer_control
++           cross  vgp  vgn  vdd  vss  timer_control
 
 * ----------------------------------------------------------------------------
 * Arrays, resistors and switches

@@ -110,6 +110,19 @@ Current through the bank fed forward to the output, so a gain read in the
 closed loop hid the OTA. The stability bench breaks each loop between the
 virtual ground and the OTA input.
 
+2.9 Differential margin 46 deg at ss
+------------------------------------
+
+With the stability bench's current test corrected (note 6.4), the filter's
+loops had 54.7, 46.0 and 50.0 deg at tt, ss_1v70_m40c and ff_1v90_105c. Above
+1/(Rz Cc) the Miller branch is resistive, so the loop gain falls only as
+gm1 Rz gm6/(w CL): with the 1.36 kohm nulling resistor the crossover sat near
+320 MHz at ss for any Cc, and a larger Rz made it worse (run P1, a scratch
+copy of the bench with Cc and Rz swept at ss). The nulling resistor is now
+0.7 kohm (l = 1 um) and Cc 1.8 pF (30 um square). The filter's loops then keep
+73.9, 79.2 and 67.1 deg, the cut-off at tt moved from 2.0019 to 2.0002 MHz
+and the OTA's GBW at ff is 67 MHz (run P2).
+
 3. Comparator and timer core
 ============================
 
@@ -173,6 +186,17 @@ and the outputs settle within 20 mV of vcm 1.08 us later at tt, 1.17 us at
 ss_1v70_m40c and 1.01 us at ff_1v90_105c (run U1). With the boost as drawn,
 the timer bench's first crossing lies within 0.032 period of the settled one
 at the three corners (3.5), which it could not with the OTA held high.
+
+3.7 Timer OTA at 57 deg in unity gain
+-------------------------------------
+
+Through discharge and precharge the timer's OTA runs in unity gain with a
+feedback factor of 1 and no resistive load. With the compensation of note 2.9
+it has 56.6 deg at ff_1v90_105c (run P1). A series RC across the virtual
+grounds (460 ohm and 20 pF behind two 10 um switches) lowers the feedback
+above 10 MHz and gives at least 69.2 deg in every timer case (run P2). It is
+open through integrate, and its own driver opens it as integrate rises: driven
+from the unity node, the RC moved the crossing by 0.07 period at ff.
 
 4. Bank and filter
 ==================
@@ -267,3 +291,14 @@ that succeeded, so a missing crossover could print another case's margin, and
 a failed phase lookup a margin of 180 deg. Each case now has its own names. A
 scratch copy with the sweep cut at 145 MHz, so that one case's crossover is
 missing, made ngspice report an invalid vector, and signoff voided the run.
+
+6.4 Current test of the wrong sign
+----------------------------------
+
+The differential current test of the stability bench took the returned
+current with the wrong sign, so the double injection combined two wrong
+ratios and printed 73.9 deg where the loop had 54.7 deg. A loop of known
+gain, put through the same formulas, shows the corrected form
+(``returned = i(vbreak_n) - i(vbreak_p)``, ``ti = returned/(1 - returned)``)
+equal to its gain; the old form was off by up to 76 dB. The figures of runs
+C1 to C5 and X2 for stability_differential came from the old form.
