@@ -245,9 +245,10 @@ below lists the repairs that came of it.
        undefined vector, and the ngspice error voids the run.
      - Stability bench at the three corners (run C4 and the landing's CI);
        a scratch copy with the sweep cut at 145 MHz.
-     - The figures are unchanged (85.45 and 73.24 deg at tt). In the scratch
-       copy int1_c0's crossover at 148 MHz is missing, and signoff reports
-       both stability rows as not measured at tt.
+     - The figures were unchanged (85.45 and 73.24 deg at tt, from the
+       current test of the wrong sign, row 6). In the scratch copy int1_c0's
+       crossover at 148 MHz is missing, and signoff reports both stability
+       rows as not measured at tt.
    * - 3
      - The start-up bench released both outputs of each integrator from the
        same level, so only the common-mode loop was tested.
@@ -263,10 +264,14 @@ below lists the repairs that came of it.
    * - 4
      - The timer's OTA works in unity gain through discharge and precharge,
        and no stability figure covers that loop (a probe gave 38 to 51 deg).
-     - Not done yet. A damping network switched in with the unity switches
-       is being sized.
-     - None yet.
-     - Open, listed in the pending list as timer_unity_loop.
+     - The stability bench holds the timer in discharge and in precharge at
+       codes 0 and 31. A series RC (460 ohm, 20 pF) across the virtual
+       grounds, closed only outside integrate, damps the loop (design note
+       3.7).
+     - Stability bench at the three corners (run P2, and the landing's CI).
+     - P2: the timer cases have at least 76.1, 81.5 and 69.2 deg at tt,
+       ss_1v70_m40c and ff_1v90_105c; without the RC, 56.6 deg at ff
+       (run P1).
    * - 5
      - THD at ss was printed as -102.6 dB, near the simulation's floor.
      - The floor was measured with a linear ladder of res_high_po and
@@ -278,6 +283,17 @@ below lists the repairs that came of it.
        gains only 2 dB at 5 ns, so its figure is mostly the circuit's own
        residue with ngspice's linear res_high_po, not the floor alone. THD
        is stated as below -100 dB.
+   * - 6
+     - The stability bench's current test took the returned current with
+       the wrong sign, so stability_differential printed 73.9 deg where the
+       filter's loops had 54.7 deg at tt and 46.0 deg at ss_1v70_m40c.
+     - The test is corrected (design note 6.4). The OTA's nulling resistor
+       is 0.7 kohm and its Miller capacitor 1.8 pF (design note 2.9).
+     - A loop of known gain through the bench's formulas; stability bench
+       at the three corners (run P2, and the landing's CI).
+     - The corrected form returns the known gain. P2: the filter's loops
+       have at least 73.9, 79.2 and 67.1 deg at tt, ss_1v70_m40c and
+       ff_1v90_105c.
 
 5. Review of the drawn timer core
 =================================

@@ -185,6 +185,8 @@ The figures in this file and in doc/ name one of these runs.
 | C3 | `.ci/run` on a fresh clone with an empty HOME and a copy of shared beside it | 2026-12-23 12:49 | 0a3229a |
 | X2 | `signoff sim benches/crossing.toml BENCH --samples 0` for cal, timer, stability, bank and filter, on the extraction | 2026-12-23 12:49 to 13:10 | 0a3229a |
 | T3 | `signoff sim signoff/costif.toml timer --corner tt --samples 100 -j 2`, then `python3 -m measure.timer_mismatch`, on the extraction | 2026-12-23 12:49 | 0a3229a |
+| P1 | scratch copies of the stability deck (ngspice, `set ngbehavior=hsa`), with the OTA's Miller capacitor and nulling resistor swept at ss_1v70_m40c, and two sizes at tt and ff_1v90_105c, with and without the timer's damping RC | 2026-12-23 15:14 to 15:32 | the work tree that became 7cafc6e |
+| P2 | `signoff sim signoff/costif.toml stability` at the three corners, `... cal --corner tt`, `... startup` and `... ota_unity` at ss_1v70_m40c, `... top` and `... ota` at ff_1v90_105c, and `signoff sim signoff/timer_core.toml timer --corner tt` | 2026-12-23 15:20 to 15:44 | the tree of 7cafc6e |
 
 ## 4. Tools
 
