@@ -10,8 +10,8 @@ module costif_cal_tb;
     // Clock and timer constants
     // ------------------------------------------------------------------------
     localparam real PERIOD       = 1000.0 / 26.0;
-    localparam real NOMINAL      = 78.0;     // periods at which the timer equals 42 units
-    localparam real FIXED_UNITS  = 29.5;     // timer array, half a unit under the filter's
+    localparam real NOMINAL      = 78.0;     // periods at which the timer equals 40 units
+    localparam real FIXED_UNITS  = 27.5;     // timer array, half a unit under the filter's
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
@@ -224,7 +224,7 @@ module costif_cal_tb;
         int  n;
         string name;
 
-        setup(42.0, 78);
+        setup(40.0, 78);
 
         // Reset
         repeat (3) @(negedge clk);
@@ -237,41 +237,41 @@ module costif_cal_tb;
 
         // Nearest code over the bank range
         for (n = 0; n < 62; n++) begin
-            u = 30.25 + 0.5 * n;
+            u = 28.25 + 0.5 * n;
             setup(u, 78);
             $sformat(name, "sweep %.2f units", u);
-            calibrate(name, $rtoi(u - 30.0 + 0.5));
+            calibrate(name, $rtoi(u - 28.0 + 0.5));
         end
 
         // Late crossing in the first trial
         for (int i = 0; i < 3; i++) begin
             real late;
             late = late_cases[i];
-            setup(33.3, 78);
+            setup(31.3, 78);
             late_periods = late;
             gated = 1'b0;
             $sformat(name, "late cross at %.1f periods", late + 16.0);
-            calibrate(name, reference_code(33.3, 78, late));
+            calibrate(name, reference_code(31.3, 78, late));
         end
 
         // Saturated trial, then a rise in discharge
-        setup(31.0, 78);
+        setup(29.0, 78);
         discharge_rise = 1'b1;
         calibrate("saturated then rise", 5'd1);
 
         // Pulse and unknown in discharge
-        setup(42.0, 78);
+        setup(40.0, 78);
         discharge_pulse = 1'b1;
         calibrate("pulse in discharge", 5'd12);
-        setup(42.0, 78);
+        setup(40.0, 78);
         discharge_unknown = 1'b1;
         calibrate("unknown in discharge", 5'd12);
 
         // Comparator high when integrate starts
-        setup(42.0, 78);
+        setup(40.0, 78);
         high_periods = 2.5;
         calibrate("cross high at integrate", 5'd12);
-        setup(36.4, 78);
+        setup(34.4, 78);
         high_periods = 6.0;
         gated = 1'b0;
         calibrate("cross high from precharge", 5'd6);
@@ -280,13 +280,13 @@ module costif_cal_tb;
         for (int i = 0; i < 5; i++) begin
             integer goal;
             goal = target_cases[i];
-            setup(42.0, goal);
+            setup(40.0, goal);
             $sformat(name, "target %0d", goal);
-            calibrate(name, reference_code(42.0, goal, 0.0));
+            calibrate(name, reference_code(40.0, goal, 0.0));
         end
 
         // Restart in the middle of a search
-        setup(50.2, 78);
+        setup(48.2, 78);
         @(negedge clk);
         start = 1'b1;
         @(negedge clk);
@@ -295,7 +295,7 @@ module costif_cal_tb;
         calibrate("restart mid-search", 5'd20);
 
         // Reset in the middle of a search
-        setup(50.2, 78);
+        setup(48.2, 78);
         @(negedge clk);
         start = 1'b1;
         @(negedge clk);

@@ -124,8 +124,8 @@ cwireoutn   outn     vss  40f
 +                 code0 code1 code2 code3 code4 vcm vdd vss
 xcontrol    en  discharge  precharge  vss  decision  ib_ota
 +           on  off  short  charge  charge_bar  connect  connect_bar  unity  rest
-+           cross  groundp  groundn  vdd  vss  timer_control
-xcore       vcm  off  short  charge  charge_bar  connect  connect_bar  unity  rest
++           cross  damping  vdd  vss  timer_control
+xcore       vcm  off  short  charge  charge_bar  connect  connect_bar  unity  rest  damping
 +           code0  code1  code2  code3  code4  groundp  groundn  outp  outn  platep  platen
 +           taphigh  taplow
 +           vdd  vss  timer_core

@@ -61,8 +61,8 @@ rlow        low              0                100
 * sample, so R and C are those that made this crossing.
 xcontrol    en  discharge  precharge  integrate  decision  ib_ota
 +           on  off  short  charge  charge_bar  connect  connect_bar  unity  rest
-+           cross  vgp  vgn  vdd  0  timer_control
-xcore       vcm  off  short  charge  charge_bar  connect  connect_bar  unity  rest
++           cross  damping  vdd  0  timer_control
+xcore       vcm  off  short  charge  charge_bar  connect  connect_bar  unity  rest  damping
 +           low  low  high  high  low  vgp  vgn  outp  outn  platep  platen
 +           taphigh  taplow  vdd  0  timer_core
 xota        amplifierp  amplifiern  driverp  drivern  vcm  ib_ota  on  vdd  0  ota

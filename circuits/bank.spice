@@ -66,8 +66,6 @@ xfixed25    top     bot     sky130_fd_pr__cap_mim_m3_1  w=9.25  l=9.25
 xfixed26    top     bot     sky130_fd_pr__cap_mim_m3_1  w=9.25  l=9.25
 xfixed27    top     bot     sky130_fd_pr__cap_mim_m3_1  w=9.25  l=9.25
 xfixed28    top     bot     sky130_fd_pr__cap_mim_m3_1  w=9.25  l=9.25
-xfixed29    top     bot     sky130_fd_pr__cap_mim_m3_1  w=9.25  l=9.25
-xfixed30    top     bot     sky130_fd_pr__cap_mim_m3_1  w=9.25  l=9.25
 
 * ----------------------------------------------------------------------------
 * Switched units
@@ -141,16 +139,18 @@ xunit4_16   plate4  bot     sky130_fd_pr__cap_mim_m3_1  w=9.25  l=9.25
 * counts. Top to bottom plate besides each device: 9.2 fF per fixed unit,
 * 13.4, 11.7, 9.8, 9.8 and 8.9 fF per unit of bits 0 to 4, tracks included.
 * The cross-side terms of the interleaved array are in filter.spice.
-cplatefixed  top     bot    276f
+cplatefixed  top     bot    258f
 cplate0      plate0  bot    13.4f
 cplate1      plate1  bot    23.3f
 cplate2      plate2  bot    39.4f
 cplate3      plate3  bot    77.9f
 cplate4      plate4  bot    141.7f
 
-* Substrate terms, bottom plates with their tracks on bot
+* Substrate terms, bottom plates with their tracks on bot. Top and bot are the
+* mean of the two sides of the timer's array with 27.5 fixed units, extracted
+* without the damping network's wiring on the virtual grounds.
 cwiretop    top     vss    48f
-cwirebot    bot     vss    186f
+cwirebot    bot     vss    184f
 cwireplate0 plate0  vss    7.2f
 cwireplate1 plate1  vss    13.3f
 cwireplate2 plate2  vss    12.1f

@@ -88,16 +88,16 @@ cwireoutn   outn    vss    40f
 * Cross-side terms of each integrator's two banks, drawn as one interleaved
 * array like the timer's: each virtual ground to the other bank's bottom
 * plate, the two bottom plates, and the two virtual grounds
-ccrossinp1  inp1    out1p  31f
-ccrossinn1  inn1    out1n  31f
+ccrossinp1  inp1    out1p  29f
+ccrossinn1  inn1    out1n  29f
 ccrossout1  out1p   out1n  55f
 ccrossin1   inp1    inn1   31f
-ccrossinp2  inp2    out2p  31f
-ccrossinn2  inn2    out2n  31f
+ccrossinp2  inp2    out2p  29f
+ccrossinn2  inn2    out2n  29f
 ccrossout2  out2p   out2n  55f
 ccrossin2   inp2    inn2   31f
-ccrossinp3  inp3    outp   31f
-ccrossinn3  inn3    outn   31f
+ccrossinp3  inp3    outp   29f
+ccrossinn3  inn3    outn   29f
 ccrossout3  outp    outn   55f
 ccrossin3   inp3    inn3   31f
 

@@ -10,12 +10,12 @@
 * ----------------------------------------------------------------------------
 xcontrol    en  discharge  precharge  integrate  decision  ib_ota
 +           on  off  short  charge  charge_bar  connect  connect_bar  unity  rest
-+           cross  vgp  vgn  vdd  vss  timer_control
++           cross  damping  vdd  vss  timer_control
 
 * ----------------------------------------------------------------------------
 * Arrays, resistors and switches
 * ----------------------------------------------------------------------------
-xcore       vcm  off  short  charge  charge_bar  connect  connect_bar  unity  rest
+xcore       vcm  off  short  charge  charge_bar  connect  connect_bar  unity  rest  damping
 +           code0  code1  code2  code3  code4  vgp  vgn  outp  outn  platep  platen
 +           taphigh  taplow
 +           vdd  vss  timer_core

@@ -4,7 +4,7 @@
 
 .subckt timer_control en discharge precharge integrate decision ib_ota
 +                     on off short charge charge_bar connect connect_bar unity rest
-+                     cross vgp vgn vdd vss
++                     cross damping vdd vss
 
 * ----------------------------------------------------------------------------
 * Input inverters
@@ -127,44 +127,14 @@ xboostsink      boost_drain    boost          vss            vss    sky130_fd_pr
 * ----------------------------------------------------------------------------
 * Unity-gain damping
 * ----------------------------------------------------------------------------
-* In unity gain the OTA has a feedback factor of 1 and no resistive load, which
-* leaves it 57 deg of differential margin at ff, 105 C. A series RC across the
-* virtual grounds, behind the core's 190 ohm unity switches, lowers the
-* feedback above 10 MHz and brings the margin to 69 deg there. It must be open
-* through integrate, where it would take charge from the arrays.
-
-* Own driver, the unity gate's logic with a stronger pull-down, so the RC opens
-* as soon as integrate rises and the unity node keeps its load. Driven from the
+* Gate of the core's series RC across the virtual grounds. It has its own
+* driver, the unity gate's logic with a stronger pull-down, so the RC opens as
+* soon as integrate rises and the unity node keeps its load. Driven from the
 * unity node, the RC moved the crossing by 0.07 period at ff, 105 C.
 xdampingp1      damping_upper  hold_slow      vdd            vdd    sky130_fd_pr__pfet_01v8  w=1.68  l=0.15 nf=1  ad=0.4872 as=0.4872 pd=3.94   ps=3.94
 xdampingp2      damping        integrate_on   damping_upper  vdd    sky130_fd_pr__pfet_01v8  w=1.68  l=0.15 nf=1  ad=0.4872 as=0.4872 pd=3.94   ps=3.94
 xdampingn1      damping        hold_slow      vss            vss    sky130_fd_pr__nfet_01v8  w=0.42  l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xdampingn2      damping        integrate_on   vss            vss    sky130_fd_pr__nfet_01v8  w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-
-* Switches, 190 ohm each at 1.7 V, -40 C
-xdampingplus    vgp            damping        damping_plus   vss    sky130_fd_pr__nfet_01v8  w=10    l=0.15 nf=1  ad=2.9    as=2.9    pd=20.58  ps=20.58
-xdampingminus   vgn            damping        damping_minus  vss    sky130_fd_pr__nfet_01v8  w=10    l=0.15 nf=1  ad=2.9    as=2.9    pd=20.58  ps=20.58
-
-* 460 ohm and 20 pF, about 0.7 kohm in all with the switches, chosen at ff
-* where the margin is least; a smaller capacitor loses margin there. Sixteen 25 um units,
-* as the kit's generator draws at most 30 um.
-xdampingres     damping_plus   damping_mid    vss            sky130_fd_pr__res_high_po  w=1.0  l=0.5
-xdampingcap01   damping_mid    damping_minus  sky130_fd_pr__cap_mim_m3_1  w=25  l=25
-xdampingcap02   damping_mid    damping_minus  sky130_fd_pr__cap_mim_m3_1  w=25  l=25
-xdampingcap03   damping_mid    damping_minus  sky130_fd_pr__cap_mim_m3_1  w=25  l=25
-xdampingcap04   damping_mid    damping_minus  sky130_fd_pr__cap_mim_m3_1  w=25  l=25
-xdampingcap05   damping_mid    damping_minus  sky130_fd_pr__cap_mim_m3_1  w=25  l=25
-xdampingcap06   damping_mid    damping_minus  sky130_fd_pr__cap_mim_m3_1  w=25  l=25
-xdampingcap07   damping_mid    damping_minus  sky130_fd_pr__cap_mim_m3_1  w=25  l=25
-xdampingcap08   damping_mid    damping_minus  sky130_fd_pr__cap_mim_m3_1  w=25  l=25
-xdampingcap09   damping_mid    damping_minus  sky130_fd_pr__cap_mim_m3_1  w=25  l=25
-xdampingcap10   damping_mid    damping_minus  sky130_fd_pr__cap_mim_m3_1  w=25  l=25
-xdampingcap11   damping_mid    damping_minus  sky130_fd_pr__cap_mim_m3_1  w=25  l=25
-xdampingcap12   damping_mid    damping_minus  sky130_fd_pr__cap_mim_m3_1  w=25  l=25
-xdampingcap13   damping_mid    damping_minus  sky130_fd_pr__cap_mim_m3_1  w=25  l=25
-xdampingcap14   damping_mid    damping_minus  sky130_fd_pr__cap_mim_m3_1  w=25  l=25
-xdampingcap15   damping_mid    damping_minus  sky130_fd_pr__cap_mim_m3_1  w=25  l=25
-xdampingcap16   damping_mid    damping_minus  sky130_fd_pr__cap_mim_m3_1  w=25  l=25
 
 * ----------------------------------------------------------------------------
 * Wire loads
@@ -179,6 +149,5 @@ cwireconnectbar connect_bar    vss            5f
 cwireunity      unity          vss            5f
 cwirerest       rest           vss            5f
 cwiredamping    damping        vss            5f
-cwireplate      damping_minus  vss            125f
 
 .ends timer_control

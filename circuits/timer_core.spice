@@ -3,7 +3,7 @@
 * ============================================================================
 * The drawn leaf. Its extraction replaces every wire load, so none is here.
 
-.subckt timer_core vcm off short charge charge_bar connect connect_bar unity rest
+.subckt timer_core vcm off short charge charge_bar connect connect_bar unity rest damping
 +                  code0 code1 code2 code3 code4 vgp vgn outp outn platep platen taphigh taplow
 +                  vdd vss
 
@@ -172,9 +172,44 @@ xrestplus       feedplus       rest           vcm            vss    sky130_fd_pr
 xrestminus      feedminus      rest           vcm            vss    sky130_fd_pr__nfet_01v8  w=10    l=0.15 nf=1  ad=2.9    as=2.9    pd=20.58  ps=20.58
 
 * ----------------------------------------------------------------------------
+* Unity-gain damping
+* ----------------------------------------------------------------------------
+* In unity gain the OTA has a feedback factor of 1 and no resistive load, which
+* leaves it 57 deg of differential margin at ff, 105 C. A series RC across the
+* virtual grounds, behind the 190 ohm unity switches, lowers the feedback above
+* 10 MHz and brings the margin to 69 deg there. It must be open through
+* integrate, where it would take charge from the arrays.
+
+* Switches, 190 ohm each at 1.7 V, -40 C
+xdampingplus    vgp            damping        damping_plus   vss    sky130_fd_pr__nfet_01v8  w=10    l=0.15 nf=1  ad=2.9    as=2.9    pd=20.58  ps=20.58
+xdampingminus   vgn            damping        damping_minus  vss    sky130_fd_pr__nfet_01v8  w=10    l=0.15 nf=1  ad=2.9    as=2.9    pd=20.58  ps=20.58
+
+* 460 ohm and 20 pF, about 0.7 kohm in all with the switches, chosen at ff
+* where the margin is least; a smaller capacitor loses margin there. Sixteen
+* 25 um units, as the kit's generator draws at most 30 um. The strip is
+* 0.51 um long because the generator's 0.5 um strip fails Magic's P+ poly.1a.
+xdampingres     damping_plus   damping_mid    vss            sky130_fd_pr__res_high_po  w=1.0  l=0.51
+xdampingcap01   damping_mid    damping_minus  sky130_fd_pr__cap_mim_m3_1  w=25  l=25
+xdampingcap02   damping_mid    damping_minus  sky130_fd_pr__cap_mim_m3_1  w=25  l=25
+xdampingcap03   damping_mid    damping_minus  sky130_fd_pr__cap_mim_m3_1  w=25  l=25
+xdampingcap04   damping_mid    damping_minus  sky130_fd_pr__cap_mim_m3_1  w=25  l=25
+xdampingcap05   damping_mid    damping_minus  sky130_fd_pr__cap_mim_m3_1  w=25  l=25
+xdampingcap06   damping_mid    damping_minus  sky130_fd_pr__cap_mim_m3_1  w=25  l=25
+xdampingcap07   damping_mid    damping_minus  sky130_fd_pr__cap_mim_m3_1  w=25  l=25
+xdampingcap08   damping_mid    damping_minus  sky130_fd_pr__cap_mim_m3_1  w=25  l=25
+xdampingcap09   damping_mid    damping_minus  sky130_fd_pr__cap_mim_m3_1  w=25  l=25
+xdampingcap10   damping_mid    damping_minus  sky130_fd_pr__cap_mim_m3_1  w=25  l=25
+xdampingcap11   damping_mid    damping_minus  sky130_fd_pr__cap_mim_m3_1  w=25  l=25
+xdampingcap12   damping_mid    damping_minus  sky130_fd_pr__cap_mim_m3_1  w=25  l=25
+xdampingcap13   damping_mid    damping_minus  sky130_fd_pr__cap_mim_m3_1  w=25  l=25
+xdampingcap14   damping_mid    damping_minus  sky130_fd_pr__cap_mim_m3_1  w=25  l=25
+xdampingcap15   damping_mid    damping_minus  sky130_fd_pr__cap_mim_m3_1  w=25  l=25
+xdampingcap16   damping_mid    damping_minus  sky130_fd_pr__cap_mim_m3_1  w=25  l=25
+
+* ----------------------------------------------------------------------------
 * Capacitor arrays
 * ----------------------------------------------------------------------------
-* 29.5 fixed units, half a unit fewer than the filter bank, so the search
+* 27.5 fixed units, half a unit fewer than the filter bank, so the search
 * rounds to the nearest code. Top plate (c0) on the virtual ground.
 
 * Plus side, fixed
@@ -205,8 +240,6 @@ xfixedplus24    vgp            platep         sky130_fd_pr__cap_mim_m3_1  w=9.25
 xfixedplus25    vgp            platep         sky130_fd_pr__cap_mim_m3_1  w=9.25  l=9.25
 xfixedplus26    vgp            platep         sky130_fd_pr__cap_mim_m3_1  w=9.25  l=9.25
 xfixedplus27    vgp            platep         sky130_fd_pr__cap_mim_m3_1  w=9.25  l=9.25
-xfixedplus28    vgp            platep         sky130_fd_pr__cap_mim_m3_1  w=9.25  l=9.25
-xfixedplus29    vgp            platep         sky130_fd_pr__cap_mim_m3_1  w=9.25  l=9.25
 * Half capacitance, with the 0.15 um edge counted
 xhalfplus       vgp            platep         sky130_fd_pr__cap_mim_m3_1  w=9.25  l=4.55
 
@@ -296,8 +329,6 @@ xfixedminus24   vgn            platen         sky130_fd_pr__cap_mim_m3_1  w=9.25
 xfixedminus25   vgn            platen         sky130_fd_pr__cap_mim_m3_1  w=9.25  l=9.25
 xfixedminus26   vgn            platen         sky130_fd_pr__cap_mim_m3_1  w=9.25  l=9.25
 xfixedminus27   vgn            platen         sky130_fd_pr__cap_mim_m3_1  w=9.25  l=9.25
-xfixedminus28   vgn            platen         sky130_fd_pr__cap_mim_m3_1  w=9.25  l=9.25
-xfixedminus29   vgn            platen         sky130_fd_pr__cap_mim_m3_1  w=9.25  l=9.25
 * Half capacitance, with the 0.15 um edge counted
 xhalfminus      vgn            platen         sky130_fd_pr__cap_mim_m3_1  w=9.25  l=4.55
 

@@ -2,7 +2,8 @@
 # timer_core.tcl  Timer core layout on the kit's device generators
 # ============================================================================
 # Values are in um. The unit array is centred on x = 0 at the bottom, with the
-# bus field, the switch row and the resistor band stacked above it.
+# bus field, the switch row and the resistor band stacked above it and the
+# damping capacitor to its right.
 
 load timer_core
 
@@ -27,15 +28,16 @@ set group_gap       2.0
 set buses {
     vss platep vgp unitplus0 unitplus1 unitplus2 unitplus3 unitplus4
     unitminus0 unitminus1 unitminus2 unitminus3 unitminus4 vgn platen vss
-    outp outn vcm unity short charge charge_bar connect connect_bar rest off
+    outp outn vcm unity short charge charge_bar connect connect_bar rest damping off
     select0 select1 select2 select3 select4
     deselect0 deselect1 deselect2 deselect3 deselect4
     code0 code1 code2 code3 code4
-    vss divider taphigh taplow feedplus feedminus vdd vss
+    vss divider taphigh taplow feedplus feedminus
+    damping_plus damping_mid damping_minus vdd vss
 }
 
 set ports {
-    vcm off short charge charge_bar connect connect_bar unity rest
+    vcm off short charge charge_bar connect connect_bar unity rest damping
     code0 code1 code2 code3 code4 vgp vgn outp outn platep platen
     taphigh taplow vdd vss
 }
@@ -126,11 +128,12 @@ proc shift {name x y} {
 # Unit array
 # ----------------------------------------------------------------------------
 # 11 x 11 slots, row 10 first. F is a fixed unit, a digit a code bit, the sign
-# its side; H holds both half units. Every group is point-symmetric about the
-# centre slot; bit 0 and one fixed unit per side sit beside it.
+# its side; H holds both half units and D is a dummy. Every group is
+# point-symmetric about the centre slot; bit 0 and one fixed unit per side sit
+# beside it.
 
 set array_rows {
-    {4+ 4- F+ F- 3+ 3- 3+ F- F+ 4- 4+}
+    {4+ 4- F+ D  3+ 3- 3+ F- D  4- 4+}
     {4+ 4- F+ F- F- 3- F+ F- F+ 4- 4+}
     {2+ 2- F+ F- F+ 3- F- F- F+ 2- 2+}
     {4+ 4- F+ F- 3+ 3- 3+ F- F+ 4- 4+}
@@ -140,7 +143,7 @@ set array_rows {
     {4+ 4- F+ F- 3+ 3- 3+ F- F+ 4- 4+}
     {2+ 2- F+ F- F- 3- F+ F- F+ 2- 2+}
     {4+ 4- F+ F- F+ 3- F- F- F+ 4- 4+}
-    {4+ 4- F+ F- 3+ 3- 3+ F- F+ 4- 4+}
+    {4+ 4- D  F- 3+ 3- 3+ D  F+ 4- 4+}
 }
 
 proc column_x {column} {
@@ -161,6 +164,7 @@ proc slot_units {code} {
     set side [string index $code 1]
     set bottom [expr {$side eq "+" ? "platep" : "platen"}]
     switch -glob $code {
+        D       {return {}}
         H       {return [list [list vgp platep 4.55 $::half_offset] \
                              [list vgn platen 4.55 -$::half_offset]]}
         F+      {return [list [list vgp $bottom 9.25 0]]}
@@ -299,6 +303,20 @@ foreach column {-1 11} {
     drop vss below [expr {[column_x $column] + 5.3}] [expr {[row_y 11] + 4.5}]
 }
 
+# Dummies inside the array, in the top and bottom rows, joined to the ring
+for {set row 0} {$row <= 10} {incr row} {
+    set line [lindex $array_rows [expr {10 - $row}]]
+    for {set column 0} {$column <= 10} {incr column} {
+        if {[lindex $line $column] ne "D"} continue
+        dummy $column $row
+        set ring [expr {$row == 0 ? -1 : 11}]
+        set y1 [expr {[row_y [expr {min($row, $ring)}]] + 4.8}]
+        set y2 [expr {[row_y [expr {max($row, $ring)}]] - 4.8}]
+        set x [column_x $column]
+        rect metal3 [expr {$x - 2.0}] $y1 [expr {$x + 2.0}] $y2
+    }
+}
+
 # ----------------------------------------------------------------------------
 # Switch row
 # ----------------------------------------------------------------------------
@@ -409,6 +427,7 @@ proc group {model supply list {end left}} {
 }
 
 group nfet vss {
+    {xdampingplus   10    1  vgp        damping    damping_plus}
     {xrestplus      10    1  feedplus   rest       vcm}
     {xjoinplus      10    1  feedplus   connect    vgp}
     {xunityplus     10    1  vgp        unity      outn}
@@ -478,6 +497,7 @@ group nfet vss {
     {xunityminus    10    1  vgn        unity      outp}
     {xjoinminus     10    1  feedminus  connect    vgn}
     {xrestminus     10    1  feedminus  rest       vcm}
+    {xdampingminus  10    1  vgn        damping    damping_minus}
 } right
 
 # ----------------------------------------------------------------------------
@@ -599,6 +619,74 @@ rect metal1 [expr {[lindex $match 1] - 0.15}] $loop \
 terminal $divider 1 $divider_y $unit_length 1 divider
 terminal $divider 3 $divider_y $unit_length -1 taphigh
 terminal $match 1 $match_y $match_length 1 taplow
+
+# Damping resistor between dummies. The top head's drop runs down the strip,
+# so the bottom head steps over to the right dummy on metal2 first.
+set damping_length 0.51
+set damping_y [expr {$string_y + ($segment - $damping_length) / 2.0}]
+set damping [bank resistor_damping $damping_length 3 [beside $match 3] $damping_y]
+terminal $damping 1 $damping_y $damping_length 1 damping_plus
+set low [head $damping_y $damping_length -1]
+set x1 [lindex $damping 1]
+set x2 [lindex $damping 2]
+via1 $x1 $low
+rect metal2 [expr {$x1 - 0.2}] [expr {$low - 0.2}] [expr {$x2 + 0.2}] [expr {$low + 0.2}]
+rect metal3 [expr {$x2 - 0.2}] [expr {$low - 0.3}] [expr {$x2 + 0.2}] [expr {$low + 0.3}]
+via via2 $x2 $low
+via via3 $x2 $low
+drop damping_mid above $x2 $low
+
+# ----------------------------------------------------------------------------
+# Damping capacitor
+# ----------------------------------------------------------------------------
+# Sixteen 25 um units right of the array. In the generator's cell the bottom
+# plate is 26.86 by 25.4 um, the top plate sits 0.73 um left of the centre and
+# the bottom plate's metal4 contact strip 13.17 um right of it.
+
+set block_left    [expr {[column_x 11] + 21.0}]
+set block_top     56.0
+set block_pitch_x 28.36
+set block_pitch_y 26.9
+set plate_half_x  13.43
+set plate_half_y  12.7
+set top_offset    -0.73
+set contact_x     13.17
+
+# Units, bottom plates joined across every gap on metal3
+for {set i 0} {$i < 4} {incr i} {
+    for {set j 0} {$j < 4} {incr j} {
+        set x [expr {$block_left + $i * $block_pitch_x}]
+        set y [expr {$block_top - $j * $block_pitch_y}]
+        place sky130_fd_pr__cap_mim_m3_1 damping_${i}_$j {w 25 l 25}
+        shift damping_${i}_$j $x $y
+        if {$i < 3} {
+            rect metal3 [expr {$x + $plate_half_x - 0.1}] [expr {$y - $plate_half_y}] \
+                [expr {$x + $block_pitch_x - $plate_half_x + 0.1}] [expr {$y + $plate_half_y}]
+        }
+        if {$j < 3} {
+            rect metal3 [expr {$x - $plate_half_x}] [expr {$y - $block_pitch_y + $plate_half_y - 0.1}] \
+                [expr {$x + $plate_half_x}] [expr {$y - $plate_half_y + 0.1}]
+        }
+    }
+}
+
+# Top plates, a metal4 column each into one strap above the block
+set strap_y [expr {$block_top + 14.5}]
+for {set i 0} {$i < 4} {incr i} {
+    set x [expr {$block_left + $i * $block_pitch_x + $top_offset}]
+    rect metal4 [expr {$x - 1.0}] [expr {$block_top - 3 * $block_pitch_y}] \
+        [expr {$x + 1.0}] [expr {$strap_y + 0.5}]
+}
+set strap_left  [expr {$block_left + $top_offset - 1.0}]
+set strap_right [expr {$block_left + 3 * $block_pitch_x + $top_offset + 1.0}]
+rect metal4 $strap_left [expr {$strap_y - 0.5}] $strap_right [expr {$strap_y + 0.5}]
+drop damping_mid below [expr {$strap_right - 0.5}] $strap_y
+
+# Bottom plates from the last unit's contact strip
+set corner_x [expr {$block_left + 3 * $block_pitch_x + $contact_x}]
+rect metal4 [expr {$corner_x - 0.24}] [expr {$block_top + 12.0}] \
+    [expr {$corner_x + 0.24}] [expr {$strap_y + 0.5}]
+drop damping_minus below $corner_x $strap_y
 
 # ----------------------------------------------------------------------------
 # Bus field
