@@ -262,6 +262,40 @@ at ff_1v90_105c the search ends one code below the ideal one (code 20
 against 21, 2.0218 MHz, run C3). Every code moved down by about two, and at
 high passives, ff, 105 C the search now ends at code 0 (run X2).
 
+5.5 No range left at high passives
+----------------------------------
+
+With the codes moved down by two (note 5.4), the search ended at code 0 at
+ff, 1.7 V, 105 C with high passives, the bank's last code (run X2). Two fixed
+units left every bank side (30 to 28) and both timer sides (29.5 to 27.5).
+The four freed slots of the timer's array are dummies placed so that each
+side stays point-symmetric, and the bank's fixed plate term follows the
+extraction of the new array (9.2 fF per unit, 258 fF). At tt the final code
+moved from 10 to 12 and the cut-off is 1.9996 MHz (run C6); the crossing
+corners at the passive extremes now end at codes 1 and 27, each the ideal one
+(run X5).
+
+5.6 Damping network on the virtual grounds
+------------------------------------------
+
+The timer loop's damping RC (note 3.7) was first put in timer_control, a
+schematic leaf, but its two switches sit on vgp and vgn, nets of the drawn
+arrays. The switches, the resistor and the sixteen 25 um MIM units are now in
+timer_core and drawn: the switches in the row's NMOS groups, the resistor in
+the resistor band between dummies, the capacitors as a 4 by 4 block beside
+the array. timer_control keeps only the driver, with the output damping. The
+core grew from 219.6 by 239.2 um to 333.5 by 242.4 um. The extraction adds
+0.94 pF through the sixteen units (4.7 %, as note 5.4 describes for the array)
+and 0.18 pF from damping_minus to the substrate.
+
+5.7 Resistor strip of 0.5 um fails poly.1a
+------------------------------------------
+
+The kit's generator draws a 0.01 um sliver of xhrpoly at one head of a
+res_high_po strip exactly 0.5 um long, which Magic's rules report as a
+resistor under 0.35 um wide. Strips of 0.505 to 1.0 um are clean, so the
+damping resistor is 0.51 um long, 465 ohm instead of 462 ohm.
+
 6. Bench repairs
 ================
 

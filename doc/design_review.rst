@@ -35,14 +35,17 @@ The table below lists the serious findings.
      - The timer's half unit sat on the wrong side, so the search rounded down
        (code 11 at tt, code 0 at high passives and 105 C).
      - serious
-     - The timer array holds 29.5 fixed units, and a trial is kept when its
-       count is below target.
-     - Logic bench sweep of 62 crossing times over 30.25 to 60.75 bank units;
+     - The timer array holds half a fixed unit fewer than the bank (now 27.5
+       against 28), and a trial is kept when its count is below target.
+     - Logic bench sweep of 62 crossing times over 28.25 to 58.75 bank units;
        cal bench at tt (row calibration_code); crossing run at high passives,
        105 C.
      - Sweep: every case returns the nearest code. Cal at tt in C1: final
        code 12, ideal code 12, code error 0. Crossing run X1 at high
-       passives, ff, 105 C, 1.7 V: final code 1, ideal code 1.
+       passives, ff, 105 C, 1.7 V: final code 1, ideal code 1. After the
+       extraction and the fixed units' change, C6 gives code error 0 at all
+       three corners and X5 the ideal code at three of four crossings
+       (one code low at ss, 105 C).
    * - 2
      - The timer OTA's offset counted twice, and the offset budget did not
        close.
@@ -135,10 +138,10 @@ The table below lists the minor findings.
        side).
      - Benches load each OTA in place.
      - Stability bench, each OTA in its integrator at codes 0 and 31.
-     - C1, from a current test whose returned current has the wrong sign
-       (pending as stability_sign; corrected, the differential margin is
-       46.0 to 54.7 deg and unmet): differential margin at least 75.3 deg, common mode at least
-       70.5 deg.
+     - C6, with the corrected current test and the timer's loops added:
+       differential margin at least 67.2 deg, common mode at least
+       76.5 deg. C1's figures (75.3 and 70.5 deg) came from the test of the
+       wrong sign (section 4, row 6).
    * - 2
      - The timer resistor's own capacitance grows with its width.
      - 1.0 um units, and the delay absorbed in the ratio.
@@ -315,7 +318,8 @@ was drawn. The table below lists its findings.
        bench's cell list, and seven rows would fail.
      - The cal bench lists ota, bank, comparator, bias, timer_core and
        timer_control, in both configurations.
-     - ``signoff run`` (run C3) and the crossing runs (run X2).
+     - ``signoff run`` (runs C3 and C6) and the crossing runs (runs X2 and
+       X5).
      - Every row of the cal bench is printed at every corner.
    * - 2
      - The extraction adds about 4.6 % of capacitance between the plates of
@@ -328,8 +332,10 @@ was drawn. The table below lists its findings.
        from 1.9992 to 2.0019 MHz (design note 5.4). C3: code error 0, 0 and
        -1 at tt, ss_1v70_m40c and ff_1v90_105c, cut-off 2.0019 to
        2.0248 MHz. X2: the ideal code at all four crossings, but code 0 at
-       high passives, ff, 105 C, which leaves the bank no range there
-       (pending as bank_range_high_rc).
+       high passives, ff, 105 C, which left the bank no range there. Two
+       fixed units then left the bank and the timer (design note 5.5). C6:
+       code error 0 at all three corners, cut-off 1.9996 to 2.0226 MHz. X5:
+       codes 1 to 27 at the crossings (section 6).
    * - 3
      - A circuit fault aimed at the model's agreement cannot fail it.
      - The model and its fault come with the model bench.
@@ -342,9 +348,12 @@ was drawn. The table below lists its findings.
      - Listed in the pending list.
    * - 5
      - The timer's OTA has about 40 deg of margin in its unity-gain phase.
-     - As finding 4 of section 4.
-     - None yet.
-     - Open.
+     - As finding 4 of section 4: a switched series RC across the virtual
+       grounds, drawn in the core (design notes 3.7 and 5.6).
+     - Stability bench, timer in discharge and precharge at codes 0 and 31
+       (runs C6 and X5).
+     - C6: the timer's cases keep at least 69.5 deg differential at
+       ff_1v90_105c; X5: at least 69.2 deg at the crossings.
    * - 6
      - Minor: the generators draw res_high_po only at the kit's widths; the
        wires between the core and its OTA and comparator need estimates;
@@ -354,3 +363,52 @@ was drawn. The table below lists its findings.
        power row (one corner) and at LVS.
      - LVS of timer_core and the faults check (run C3).
      - LVS matches, and both faults are caught.
+
+6. Crossing cases
+=================
+
+Each block's shortest bench was run once outside CI at the four crossing
+corners of benches/crossing.toml, all at 1.7 V, with the timer core from its
+extraction (runs X4 and X5). The table below lists what they found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 24 24 22
+
+   * - No.
+     - Failing case
+     - Fix
+     - Covering test or run
+     - Result
+   * - 1
+     - ff, 105 C, high passives: after the extraction's terms the search
+       ended at code 0, the bank's last code (run X2).
+     - Two fixed units left every bank side and both timer sides (design
+       note 5.5).
+     - Cal bench at the four crossings (run X5).
+     - Final code 1, ideal 1, 2.0273 MHz; code 0 would give 2.1022 MHz. At
+       ss, -40 C, low passives the code is 27 (ideal 27), 2.0142 MHz, so
+       the range has one code below and four above.
+   * - 2
+     - ss, 105 C: the search ends one code below the ideal one.
+     - None; the row allows one code.
+     - Cal bench (run X5).
+     - Final code 10 against 11, 2.0308 MHz (+1.5 %).
+   * - 3
+     - Stability at the crossings was first read with the current test of
+       the wrong sign (run X2).
+     - The corrected bench, and the OTA's compensation of design note 2.9.
+     - Stability bench at the four crossings (run X5).
+     - Worst differential margin 62.7 deg (INT3 at code 31, ss, -40 C, low
+       passives), worst common-mode margin 71.9 deg there; the timer's
+       cases keep at least 69.2 deg.
+   * - 4
+     - The block benches of the OTA, its unity-gain recovery and the
+       comparator had been run at the crossings before the compensation
+       changed (run X3).
+     - Run again on the new OTA.
+     - ota, ota_unity and comparator benches (run X4).
+     - OTA: DC gain 68.0 to 75.2 dB, GBW 59.0 to 98.2 MHz, pair source at
+       most 1.42 V. Unity-gain recovery at most 1.48 us. Comparator: offset
+       -0.14 to -0.44 mV, delay 9.9 to 13.6 ns.
+

@@ -37,11 +37,11 @@ The blocks are described in the following table.
 | Block | Source | Function |
 |---|---|---|
 | ota | circuits/ota.spice | Two-stage Miller OTA, folded-cascode first stage, PMOS pair in its own well, resistive-sense CMFB to vcm |
-| bank | circuits/bank.spice | 30 fixed plus 31 binary-switched MIM units, NMOS switches on the virtual-ground side |
+| bank | circuits/bank.spice | 28 fixed plus 31 binary-switched MIM units, NMOS switches on the virtual-ground side |
 | comparator | circuits/comparator.spice | Continuous-time comparator, PMOS input, untrimmed offset |
 | bias | circuits/bias.spice | 10 uA mirrored to each block, vcm = vdd/3 from a poly divider |
-| timer_core | circuits/timer_core.spice, layout/timer_core.tcl | Drawn leaf: both unit arrays in one common-centroid array with code switches and inverters, 29.5 fixed units per side, the interdigitated resistor strings and trims, the Vr divider with taps at vdd/2 and vdd/6, and every switch on their nets |
-| timer_control | circuits/timer_control.spice | Break-before-make phase drivers, start-up boost and the cross gate by integrate |
+| timer_core | circuits/timer_core.spice, layout/timer_core.tcl | Drawn leaf: both unit arrays in one common-centroid array with code switches and inverters, 27.5 fixed units per side, the interdigitated resistor strings and trims, the Vr divider with taps at vdd/2 and vdd/6, the switched RC that damps the OTA's unity-gain loop, and every switch on their nets |
+| timer_control | circuits/timer_control.spice | Break-before-make phase drivers, the damping RC's driver, start-up boost and the cross gate by integrate |
 | timer | circuits/timer.spice | Timer parent, not a listed cell: timer_core, timer_control, ota and comparator, with the wire estimates between them |
 | filter | circuits/filter.spice | Node-scaled leapfrog of three integrators |
 | costif | circuits/costif.spice | Analog top: filter, timer core and bias |
@@ -49,118 +49,124 @@ The blocks are described in the following table.
 
 ## 2. Results
 
-The figures below are from run C3, the whole CI on a fresh clone. The timer
-core is simulated from its capacitance extraction in every bench that holds
-it (cal, thd, top, and the timer bench), and the filter's banks carry the
-array's extracted terms per unit; every other block is a schematic with
-estimated wire loads. The Source column says which. signoff's own table marks
-each row "met on the schematic" because every cell but timer_core is one. The
-typical figure is at tt (1.8 V, 27 C), and the worst is over tt,
-ss_1v70_m40c and ff_1v90_105c where the row names all three.
+The figures below are from run C6, the whole CI on a fresh clone. Its spec
+check printed every row; its only failure was the planted fault
+ota_source_length, whose patch no longer applied to the recompensated OTA.
+The patch was made again and caught in run F2, and run C7 repeats the whole
+CI. The timer core is simulated from its capacitance extraction in every
+bench that holds it (cal, thd, top, stability, and the timer bench), and the
+filter's banks carry the array's extracted terms per unit; every other block
+is a schematic with estimated wire loads. The Source column says which.
+signoff's own table marks each row "met on the schematic" because every cell
+but timer_core is one. The typical figure is at tt (1.8 V, 27 C), and the
+worst is over tt, ss_1v70_m40c and ff_1v90_105c where the row names all
+three.
 
 | Row | Limit | tt | Worst | Source | Run |
 |---|---|---|---|---|---|
-| cutoff (MHz) | 1.90 to 2.10 | 2.0019 | 2.0248 (ss) | extracted timer, schematic filter | C3 |
-| cutoff_mismatch, 10 seeds at tt (MHz) | 1.90 to 2.10 | 1.9980 to 2.0062 | 2.0062 | extracted timer, schematic filter | C3 |
-| passband_high (dB) | at most 1.0 | 0.2541 | 0.2541 (tt) | schematic filter | C3 |
-| passband_low (dB) | at least -1.0 | -0.4756 | -0.487 (ff) | schematic filter | C3 |
-| stopband, attenuation at 6 MHz (dB) | at least 30 | 35.34 | 35.02 (ss) | schematic filter | C3 |
-| thd, 1.0 Vppd at 200 kHz, ss only (dB) | at most -50 | not run at tt | below -100 (-102.6 printed) | extracted timer, schematic filter | C3 |
-| calibration_cycles | at most 5 | 5 | 5 | extracted timer | C3 |
-| calibration_code (LSB) | -1 to 1 | 0 | -1 (ff) | extracted timer | C3 |
-| noise, 10 kHz to 2 MHz, tt only (uVrms) | at most 150 | 85.7 | 85.7 | schematic, by .noise | C3 |
-| power, tt only (mW) | at most 9.0 | 5.26 | 5.26 | extracted timer (off), schematic filter | C3 |
-| function_typical, gain at 2.00 MHz (dB) | -4.3 to -2.0 | -2.980 | -2.980 | extracted timer, schematic filter | C3 |
-| function, gain at 2.00 MHz (dB) | -4.3 to -2.0 | -2.980 | -2.666 (ss) | extracted timer, schematic filter | C3 |
-| stability_differential, filter loops only (deg) | at least 60 | 85.4 as printed, 54.7 with the sign corrected | 73.9 (ff) as printed, 46.0 (ss) corrected: unmet | schematic | C3; corrected figures from a bench not yet landed |
-| stability_common_mode (deg) | at least 45 | 73.2 | 70.4 (ss) | schematic | C3 |
-| startup, worst of ramp, split and alternate starts (us) | at most 10 | 1.413 | 1.732 (ss) | schematic | C3 |
-| timer_rc, crossing over the core's own R C (timer core's configuration) | 0.99 to 1.01 | 0.9929 | within the limit at all three corners | extracted timer | L1, C3 |
+| cutoff (MHz) | 1.90 to 2.10 | 1.9996 | 2.0226 (ss) | extracted timer, schematic filter | C6 |
+| cutoff_mismatch, 10 seeds at tt (MHz) | 1.90 to 2.10 | 1.9979 to 2.0506 | 2.0506 | extracted timer, schematic filter | C6 |
+| passband_high (dB) | at most 1.0 | 0.5231 | 0.5449 (ff) | schematic filter | C6 |
+| passband_low (dB) | at least -1.0 | -0.4506 | -0.4601 (ff) | schematic filter | C6 |
+| stopband, attenuation at 6 MHz (dB) | at least 30 | 35.72 | 35.37 (ss) | schematic filter | C6 |
+| thd, 1.0 Vppd at 200 kHz, ss only (dB) | at most -50 | not run at tt | -100.3 | extracted timer, schematic filter | C6 |
+| calibration_cycles | at most 5 | 5 | 5 | extracted timer | C6 |
+| calibration_code (LSB) | -1 to 1 | 0 | 0 | extracted timer | C6 |
+| noise, 10 kHz to 2 MHz, tt only (uVrms) | at most 150 | 87.1 | 87.1 | schematic, by .noise | C6 |
+| power, tt only (mW) | at most 9.0 | 5.26 | 5.26 | extracted timer (off), schematic filter | C6 |
+| function_typical, gain at 2.00 MHz (dB) | -4.3 to -2.0 | -3.011 | -3.011 | extracted timer, schematic filter | C6 |
+| function, gain at 2.00 MHz (dB) | -4.3 to -2.0 | -3.011 | -2.675 (ss) | extracted timer, schematic filter | C6 |
+| stability_differential, filter and timer loops (deg) | at least 60 | 73.99 | 67.19 (ff) | extracted timer, schematic filter | C6 |
+| stability_common_mode (deg) | at least 45 | 78.80 | 76.50 (ss) | extracted timer, schematic filter | C6 |
+| startup, worst of ramp, split and alternate starts (us) | at most 10 | 1.395 | 1.684 (ss) | schematic | C6 |
+| timer_rc, crossing over the core's own R C (timer core's configuration) | 0.99 to 1.01 | 0.9928 | within the limit at all three corners | extracted timer | C6 |
 | model_agreement (LSB) | -1 to 1 | not built | | | pending |
 | model_yield, stretch (%) | at least 99 | not built | | | pending |
-| logic_bench, failed checks | at most 0 | 0 | | Icarus | C3 |
-| logic_reset, unknown outputs | at most 0 | 0 | | Icarus | C3 |
+| logic_bench, failed checks | at most 0 | 0 | | Icarus | C6 |
+| logic_reset, unknown outputs | at most 0 | 0 | | Icarus | C6 |
 | flow_setup, flow_hold (ns), flow_route | at least 0, at most 0 | not built | | | pending |
 
-The stability_differential figure above is not a true margin. A check of
-the bench's current test on a loop with a known answer found the wrong sign in
-its returned current. With the sign corrected the filter's OTAs give 54.7,
-46.0 and 50.0 deg at tt, ss_1v70_m40c and ff_1v90_105c, against 60 deg. The
-corrected bench is not landed yet, and the case is listed in the pending list
-as stability_sign. The stability rows still cover the filter's integrators
-only. The timer's OTA
-in its unity-gain phases (discharge and precharge) is not yet in the
-stability bench, and a probe put its differential margin near 40 to 51 deg,
-below the 60 deg of stability_differential. It is listed in the pending list
-as timer_unity_loop. THD is stated as below -100 dB. The floor of the tone
+The stability rows take the worst of every OTA in every feedback
+configuration: the three integrators at codes 0 and 31, and the timer held in
+discharge and in precharge at codes 0 and 31. The figures of earlier runs (C1
+to C5, X2) came from a current test of the wrong sign and are not true
+margins (design note 6.4). In the cutoff_mismatch run, seed 1 ends one code
+below the ideal one (code 11 against 12, 2.0506 MHz): the crossing at code 12
+lies 0.15 period from the count's threshold at tt (run T4), so an offset of
+about 1 mV moves the decision. THD at ss is -100.3 dB. The floor of the tone
 chain with a linear ladder in place of the filter is -110.1 dB at
-ss_1v70_m40c (run F1), so the printed -102.6 dB is mostly the circuit's own
+ss_1v70_m40c (run F1), so the printed figure is mostly the circuit's own
 residue with ngspice's res_high_po, which has no voltage coefficient in
 simulation.
 
-The calibration's effect, from the cal bench of run C3 (cut-off at the reset
+The calibration's effect, from the cal bench of run C6 (cut-off at the reset
 code 16, then at the final code):
 
 | Corner | At code 16 (MHz) | Final code | Ideal code | Calibrated (MHz) |
 |---|---|---|---|---|
-| tt | 1.7399 (-13.0 %) | 10 | 10 | 2.0019 (+0.10 %) |
-| ss_1v70_m40c | 1.4052 (-29.7 %) | 2 | 2 | 2.0248 (+1.24 %) |
-| ff_1v90_105c | 2.1990 (+10.0 %) | 20 | 21 | 2.0218 (+1.09 %) |
+| tt | 1.8178 (-9.1 %) | 12 | 12 | 1.9996 (-0.02 %) |
+| ss_1v70_m40c | 1.4675 (-26.6 %) | 4 | 4 | 2.0226 (+1.13 %) |
+| ff_1v90_105c | 2.2955 (+14.8 %) | 22 | 22 | 2.0178 (+0.89 %) |
 
-On the schematic timer (run C1) the final codes were 12, 4 and 23. The
-extraction adds about 9 fF per unit between the plates of the timer's array
-besides the MIM devices, and the banks carry the same terms, so every code
-moved down by about two (design note 5.4). At ff_1v90_105c the search now
-ends one code below the ideal one.
+On the schematic timer (run C1) the final codes were 12, 4 and 23, with 29.5
+fixed units. The extraction adds about 9 fF per unit between the plates of
+the timer's array besides the MIM devices, and the banks carry the same
+terms, so every code moved down by about two (design note 5.4); two fixed
+units then left the bank and the timer, which moved them back up by two
+(design note 5.5).
 
-The crossing runs of run X2 (on the extraction, all at 1.7 V) each return the
-ideal code: ff with high passives at 105 C, code 0 and 1.9663 MHz; ss with low
-passives at -40 C, code 25 and 2.0162 MHz; ss at 105 C, code 9 and
-1.9829 MHz; ff at 105 C, code 8 and 1.9944 MHz. At high passives the code is
-now at the end of the bank's range, which is listed in the pending list as
-bank_range_high_rc.
+The crossing runs X4 and X5 (on the extraction, all at 1.7 V) give:
+
+| Crossing | Final code (ideal) | Calibrated (MHz) | passband_high (dB) | Worst differential margin (deg) | settle_us | Timer crossing over R C |
+|---|---|---|---|---|---|---|
+| ff, 105 C, high passives | 1 (1) | 2.0273 | 0.773 | 80.0 | 1.880 | 0.9928 |
+| ss, -40 C, low passives | 27 (27) | 2.0142 | 0.312 | 62.7 | 1.118 | 0.9984 |
+| ss, 105 C | 10 (11) | 2.0308 | 0.606 | 69.1 | 1.444 | 0.9938 |
+| ff, 105 C | 10 (10) | 1.9879 | 0.651 | 74.3 | 1.469 | 0.9926 |
+
+At high passives code 0 would give 2.1022 MHz, so the bank has one code
+below the search's result there and four above it at low passives. In X4 the
+OTA's DC gain is 68.0 to 75.2 dB and its GBW 59.0 to 98.2 MHz, its unity-gain
+recovery at most 1.48 us, and the comparator's offset -0.14 to -0.44 mV with
+a delay of 9.9 to 13.6 ns.
 
 ![Calibrated response at the three corners](doc/plots/response.png)
 
 The plot above was made by measure/plot_response.py (`make plots`) from the
-cal bench's AC responses of run C1, on the schematic timer, at the final code
-(solid) and at the reset code (dashed). It has not been made again from the
-extraction.
+cal bench's AC responses of run C6, on the extracted timer, at the final code
+(solid) and at the reset code (dashed).
 
 ![Timer core layout](doc/plots/timer_core_layout.png)
 
 The timer core (layout/timer_core.tcl, `make layout`, picture by
-`make layout-picture`) is 219.6 um by 239.2 um. From the bottom it holds the
+`make layout-picture`) is 333.5 um by 242.4 um. From the bottom it holds the
 13 by 13 MIM array (11 by 11 slots, both sides interleaved and each group
-point-symmetric about the centre, in a ring of dummies), the bus field, the
-row of switches and code inverters in their guard rings, and the resistor
-band (82 interdigitated strips with end dummies, the trims, the divider and
-its match unit). The unit pitch is 17.2 um by 11.0 um. It passes DRC in the
-kit's KLayout deck and in Magic's full rules and matches in LVS (runs L1 and
-C3).
+point-symmetric about the centre, with four dummy slots inside and a ring of
+dummies), the damping RC's 4 by 4 block of 25 um MIM units beside it, the bus
+field, the row of switches and code inverters in their guard rings, and the
+resistor band (82 interdigitated strips with end dummies, the trims, the
+divider and its match unit, and the damping resistor). The unit pitch is
+17.2 um by 11.0 um. It passes DRC in the kit's KLayout deck and in Magic's
+full rules and matches in LVS (run C6).
 
-In the 100-sample timer mismatch run T3 (`make timer-mismatch`, tt, on the
-extraction) the first crossing lies from 81.27 to 82.02 clock periods (sigma
-0.161 period). Over the same sample's own R C it lies from 0.9881 to 0.9959,
-mean 0.9926, with a sigma of 0.00188 (3 sigma 0.57 %), against 0.58 % for
+In the 100-sample timer mismatch run T4 (`make timer-mismatch`, tt, on the
+extraction) the first crossing lies from 77.53 to 78.19 clock periods (sigma
+0.133 period). Over the same sample's own R C it lies from 0.9892 to 0.9979,
+mean 0.9928, with a sigma of 0.00166 (3 sigma 0.50 %), against 0.58 % for
 the budget's random terms that the timer alone carries (comparator offset
-and the OTA's residue after storage). The ratio moves by -0.0017 per
-millivolt of the OTA's held offset (sigma 0.68 mV) and by +0.0017 per
-millivolt of the comparator's input at its decision (sigma 0.86 mV). R
-varies by 0.05 % and C by 0.006 % over the samples, so the kit's mismatch of
+and the OTA's residue after storage). The ratio moves by -0.0015 per
+millivolt of the OTA's held offset (sigma 0.63 mV) and by +0.0016 per
+millivolt of the comparator's input at its decision (sigma 0.81 mV). R
+varies by 0.2 % and C by 0.02 % over the samples, so the kit's mismatch of
 the passives barely shows here.
 
-The longest bench is thd at ss_1v70_m40c. The whole of `.ci/run` on a fresh
-clone with an empty HOME took 17 min 52 s in run C3, with the crossing and
-mismatch runs of this section running beside it on the same 8 cores, and
-9 min 51 s in run C5 with the machine otherwise idle, from the start of the
-clone to the last line of its log. Run C5 printed every figure of the table
-above unchanged.
+The longest bench is thd at ss_1v70_m40c (about 10 minutes). The whole of
+`.ci/run` on a fresh clone with an empty HOME took 11 min 23 s in run C6,
+with the machine otherwise idle, from its start to the last line of its log.
 
-What is not met or not built yet is listed in `signoff/pending`, which CI
-prints: the timer's unity-gain loop in the stability bench, the bank's range
-at high passives, the model and yield benches, the flow, the model's and the
-logic's planted faults, and the datasheet.
+What is not built yet is listed in `signoff/pending`, which CI prints: the
+model and yield benches, the flow, the model's and the logic's planted
+faults, and the datasheet.
 
 ## 3. Runs
 
@@ -187,6 +193,11 @@ The figures in this file and in doc/ name one of these runs.
 | T3 | `signoff sim signoff/costif.toml timer --corner tt --samples 100 -j 2`, then `python3 -m measure.timer_mismatch`, on the extraction | 2026-12-23 12:49 | 0a3229a |
 | P1 | scratch copies of the stability deck (ngspice, `set ngbehavior=hsa`), with the OTA's Miller capacitor and nulling resistor swept at ss_1v70_m40c, and two sizes at tt and ff_1v90_105c, with and without the timer's damping RC | 2026-12-23 15:14 to 15:32 | the work tree that became 7cafc6e |
 | P2 | `signoff sim signoff/costif.toml stability` at the three corners, `... cal --corner tt`, `... startup` and `... ota_unity` at ss_1v70_m40c, `... top` and `... ota` at ff_1v90_105c, and `signoff sim signoff/timer_core.toml timer --corner tt` | 2026-12-23 15:20 to 15:44 | the tree of 7cafc6e |
+| X4 | `signoff sim benches/crossing.toml BENCH --corner C --samples 0` for ota, ota_unity and comparator at the four crossings | 2026-12-23 15:45 to 15:53 | ea7c6c5 |
+| X5 | `signoff sim benches/crossing.toml BENCH --corner C --samples 0` for cal, timer, stability, bank, filter and startup at the four crossings, on the extraction | 2026-12-23 16:20 to 16:33 | f59f38f |
+| T4 | `make timer-mismatch` (100 samples at tt on the extraction) | 2026-12-23 16:21 to 16:31 | f59f38f |
+| C6 | `.ci/run` on a fresh clone with an empty HOME and a copy of shared beside it; failed on the stale patch of the fault ota_source_length, every spec row printed | 2026-12-23 16:34 to 16:45 | f59f38f |
+| F2 | `signoff run signoff/costif.toml --only faults`, after the patch was made again | 2026-12-23 16:48 to 16:57 | the work tree of the commit after f59f38f |
 
 ## 4. Tools
 
