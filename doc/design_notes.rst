@@ -275,6 +275,13 @@ moved from 10 to 12 and the cut-off is 1.9996 MHz (run C6); the crossing
 corners at the passive extremes now end at codes 1 and 27, each the ideal one
 (run X5).
 
+With the timer core as its schematic instead (run E2), the search ends at
+code 14 against the ideal 12, 1.9018 MHz, 4.9 % below the extraction's
+1.9996 MHz. The schematic core carries none of the plate-to-plate terms that
+the banks now carry, so its array is about 4.6 % smaller and the search adds
+two codes. The shift is the extraction's term itself, so the schematic core
+is not a stand-in for the drawn one; every row judges the extraction.
+
 5.6 Damping network on the virtual grounds
 ------------------------------------------
 

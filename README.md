@@ -162,7 +162,9 @@ the passives barely shows here.
 
 The longest bench is thd at ss_1v70_m40c (about 10 minutes). The whole of
 `.ci/run` on a fresh clone with an empty HOME took 11 min 23 s in run C6,
-with the machine otherwise idle, from its start to the last line of its log.
+with the machine otherwise idle, and 10 min 6 s in run C7, with the
+schematic cal run E2 beside it, each from its start to the last line of its
+log. C7 printed the same values.csv as C6, seed for seed, and exited 0.
 
 What is not built yet is listed in `signoff/pending`, which CI prints: the
 model and yield benches, the flow, the model's and the logic's planted
@@ -197,7 +199,9 @@ The figures in this file and in doc/ name one of these runs.
 | X5 | `signoff sim benches/crossing.toml BENCH --corner C --samples 0` for cal, timer, stability, bank, filter and startup at the four crossings, on the extraction | 2026-12-23 16:20 to 16:33 | f59f38f |
 | T4 | `make timer-mismatch` (100 samples at tt on the extraction) | 2026-12-23 16:21 to 16:31 | f59f38f |
 | C6 | `.ci/run` on a fresh clone with an empty HOME and a copy of shared beside it; failed on the stale patch of the fault ota_source_length, every spec row printed | 2026-12-23 16:34 to 16:45 | f59f38f |
-| F2 | `signoff run signoff/costif.toml --only faults`, after the patch was made again | 2026-12-23 16:48 to 16:57 | the work tree of the commit after f59f38f |
+| F2 | `signoff run signoff/costif.toml --only faults`, after the patch was made again | 2026-12-23 16:46 to 16:55 | the work tree of 9748228 |
+| E2 | `signoff sim signoff/costif.toml cal --corner tt --schematic --samples 0`, the timer core as its schematic | 2026-12-23 16:56 to 16:59 | 9748228 |
+| C7 | `.ci/run` on a fresh clone with an empty HOME and a copy of shared beside it; timer_core SIGNOFF PASS, costif SIGNOFF OPEN with only the pending rows failing, the fault caught | 2026-12-23 16:56 to 17:06 | 9748228 |
 
 ## 4. Tools
 
