@@ -363,6 +363,22 @@ was drawn. The table below lists its findings.
        power row (one corner) and at LVS.
      - LVS of timer_core and the faults check (run C3).
      - LVS matches, and both faults are caught.
+   * - 7
+     - Layout finding: the damping RC's switches sit on vgp and vgn, nets of
+       the drawn arrays, but were first put in timer_control, a schematic
+       leaf.
+     - The switches, the resistor and the sixteen MIM units are drawn in
+       timer_core; timer_control keeps the driver (design note 5.6).
+     - DRC, LVS and timer_rc of the timer core's configuration (runs C6 and
+       C7).
+     - DRC clean in both decks, LVS matches, timer_rc 0.9928 at tt.
+   * - 8
+     - Layout finding: the kit's generator draws a res_high_po strip of
+       exactly 0.5 um with a sliver that fails Magic's poly.1a.
+     - The damping resistor is 0.51 um long in the schematic and the layout
+       (design note 5.7).
+     - Magic DRC of the timer core (runs C6 and C7).
+     - Clean.
 
 6. Crossing cases
 =================
