@@ -61,7 +61,8 @@ xloadn           firstn        pgate         vdd           vdd           sky130_
 * ----------------------------------------------------------------------------
 * Above 1/(Rz Cc) the Miller branch turns resistive and the loop gain falls
 * only as gm1 Rz gm6/(w CL), so a large Rz, not Cc, set the crossover. With
-* 0.7 kohm and 1.8 pF every filter loop keeps at least 67 deg (design note 2.9).
+* 0.7 kohm and 1.8 pF every filter loop keeps at least 67 deg at the three
+* corners and 62.7 deg at ss, -40 C, low passives (design note 2.9).
 xoutputp         outp          firstp        vss           vss           sky130_fd_pr__nfet_01v8    w=40     l=0.2  nf=8   ad=5.8     as=7.25    pd=42.32   ps=52.9    $ sets the output pole
 xoutputn         outn          firstn        vss           vss           sky130_fd_pr__nfet_01v8    w=40     l=0.2  nf=8   ad=5.8     as=7.25    pd=42.32   ps=52.9
 xsourcep         outp          pgate         vdd           vdd           sky130_fd_pr__pfet_01v8    w=120    l=0.5  nf=30  ad=17.4    as=18.56   pd=128.7   ps=137.28  $ about 300 uA

@@ -120,7 +120,7 @@ gm1 Rz gm6/(w CL): with the 1.36 kohm nulling resistor the crossover sat near
 320 MHz at ss for any Cc, and a larger Rz made it worse (run P1, a scratch
 copy of the bench with Cc and Rz swept at ss). The nulling resistor is now
 0.7 kohm (l = 1 um) and Cc 1.8 pF (30 um square). The filter's loops then keep
-73.9, 79.2 and 67.1 deg, the cut-off at tt moved from 2.0019 to 2.0002 MHz
+73.9, 79.2 and 67.1 deg (62.7 deg at ss, -40 C, low passives, run X5), the cut-off at tt moved from 2.0019 to 2.0002 MHz
 and the OTA's GBW at ff is 67 MHz (run P2).
 
 3. Comparator and timer core
