@@ -202,6 +202,7 @@ The figures in this file and in doc/ name one of these runs.
 | F2 | `signoff run signoff/costif.toml --only faults`, after the patch was made again | 2026-12-23 16:46 to 16:55 | the work tree of 9748228 |
 | E2 | `signoff sim signoff/costif.toml cal --corner tt --schematic --samples 0`, the timer core as its schematic | 2026-12-23 16:56 to 16:59 | 9748228 |
 | C7 | `.ci/run` on a fresh clone with an empty HOME and a copy of shared beside it; timer_core SIGNOFF PASS, costif SIGNOFF OPEN with only the pending rows failing, the fault caught | 2026-12-23 16:56 to 17:06 | 9748228 |
+| C8 | `.ci/run` on a fresh clone (`mktemp -d`) with an empty HOME and a copy of shared beside it, after the OTA's comment and its fault's patch changed; same verdicts, same values.csv as C7, fault caught at 54.7 mW | 2026-12-23 17:14 to 17:25 | 735c729 |
 
 ## 4. Tools
 
