@@ -8,25 +8,50 @@ VVP      := vvp -n
 MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all logic logic-bench test signoff plots crossing thd-floor timer-mismatch layout layout-picture clean
+.PHONY: all logic logic-bench flow flow-settings test signoff plots model-plots crossing target-sweep thd-floor timer-mismatch layout layout-picture clean
 
 all: logic
 
 # ----------------------------------------------------------------------------
 # Calibration logic
 # ----------------------------------------------------------------------------
-# The co-simulation image holds the logic and its one-vector wrapper.
+# The co-simulation image holds the logic and its one-vector wrapper. The
+# testbench runs the logic around the timer's real-number model.
 
-logic: $(BUILD)/costif_cal_cosim.vvp $(BUILD)/costif_cal_tb.vvp
+logic: $(BUILD)/costif_cal_cosim.vvp $(BUILD)/costif_cal_tb.vvp $(BUILD)/costif_model.vvp
 
 $(BUILD)/costif_cal_cosim.vvp: rtl/costif_cal.sv benches/costif_cal_cosim.sv | $(BUILD)
 	$(IVERILOG) -o $@ -s costif_cal_cosim $^
 
-$(BUILD)/costif_cal_tb.vvp: rtl/costif_cal.sv benches/costif_cal_tb.sv | $(BUILD)
+$(BUILD)/costif_cal_tb.vvp: rtl/costif_cal.sv model/costif_timer.sv benches/costif_cal_tb.sv | $(BUILD)
 	$(IVERILOG) -o $@ -s costif_cal_tb $^
+
+$(BUILD)/costif_model.vvp: rtl/costif_cal.sv model/costif_timer.sv model/costif_filter.sv model/costif_model.sv | $(BUILD)
+	$(IVERILOG) -o $@ -s costif_model $^
 
 logic-bench: $(BUILD)/costif_cal_tb.vvp
 	$(VVP) $<
+
+# ----------------------------------------------------------------------------
+# Calibration logic through the stock sky130hd flow
+# ----------------------------------------------------------------------------
+# Both paths are absolute, because make -C changes folder. The stock flow
+# does not see a changed hook or setting, so a changed input starts it afresh.
+
+FLOW_MAKE   := $(MAKE) -C /opt/orfs/flow DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(CURDIR)/$(BUILD)/flow
+FLOW_INPUTS := rtl/costif_cal.sv flow/config.mk flow/costif_cal.sdc flow/post_cts.tcl
+
+flow: $(BUILD)/flow/inputs
+	$(FLOW_MAKE)
+
+$(BUILD)/flow/inputs: $(FLOW_INPUTS)
+	rm -rf $(BUILD)/flow
+	mkdir -p $(BUILD)/flow
+	touch $@
+
+# The flow's corners and folders, for the flow bench
+flow-settings:
+	@$(FLOW_MAKE) -s --no-print-directory print-CORNERS print-SLOW_LIB_FILES print-FAST_LIB_FILES print-RESULTS_DIR print-LOG_DIR print-REPORTS_DIR
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
@@ -48,12 +73,29 @@ clean:
 	rm -rf $(BUILD)
 
 # ----------------------------------------------------------------------------
-# Plots, from a finished sign-off run (needs matplotlib)
+# Plots, from finished cal runs (needs matplotlib)
 # ----------------------------------------------------------------------------
+# RUN may name several run folders, as long as each corner's cal folder lies
+# in exactly one of them.
 RUN ?= build/signoff/costif
 
 plots:
 	python3 -m measure.plot_response $(RUN) doc/plots/response.png
+	python3 -m measure.plot_calibration $(RUN) doc/plots/calibration.png
+
+# The yield histogram from a finished yield run, and the target sweep's plot
+YIELD_RUN ?= build/signoff/costif/spec/yield/tt
+SWEEP_RUN ?= build/target_sweep/spec/target_sweep
+
+model-plots:
+	python3 -m measure.plot_model $(YIELD_RUN) $(SWEEP_RUN) doc/plots/yield.png doc/plots/target_sweep.png
+
+# ----------------------------------------------------------------------------
+# Target sweep through the model, outside CI
+# ----------------------------------------------------------------------------
+# Targets 60 to 100 at the three corners, after the model bench's block runs.
+target-sweep: logic layout
+	signoff sim benches/target_sweep.toml target_sweep --samples 0 --out $(BUILD)/target_sweep -j 3
 
 # ----------------------------------------------------------------------------
 # Crossing runs, outside CI

@@ -2,22 +2,51 @@
 // costif_cal_tb.sv  Self-checking testbench of the calibration logic
 // ============================================================================
 
-`timescale 1ns / 1ps
+// Femtosecond precision holds the 26 MHz half period to within a femtosecond,
+// so the counted periods and the model's crossing times share one time base.
+`timescale 1ns / 1fs
 
 module costif_cal_tb;
 
     // ------------------------------------------------------------------------
-    // Clock and timer constants
+    // Clock and cycle
     // ------------------------------------------------------------------------
-    localparam real PERIOD       = 1000.0 / 26.0;
-    localparam real NOMINAL      = 78.0;     // periods at which the timer equals 40 units
-    localparam real FIXED_UNITS  = 27.5;     // timer array, half a unit under the filter's
+    localparam real PERIOD      = 1000.0 / 26.0;
+    localparam real NOMINAL     = 78.0;      // periods of the filter's ideal bank
+    localparam int  COUNT_FIRST = 7;         // counts that the armed detector can take
+    localparam int  COUNT_LAST  = 108;
 
-    logic       clk = 1'b0;
+    // ------------------------------------------------------------------------
+    // Synthetic timer
+    // ------------------------------------------------------------------------
+    // No analog corner applies here, so the model gets stated parameters. The
+    // timer arrays hold 27.5 fixed units per side and one unit per LSB, half a
+    // unit under the filter's 28. The resistor (about 421.0 kohm) is set so that
+    // 40 units, the filter's ideal bank at nominal R C, cross at 78 periods
+    // (3.0 us) with the delay and the offset, so codes 12 and 13 cross at
+    // 77.03 and 78.97 periods.
+    // The two resistors differ by 0.8 % to keep the sides unequal.
+    localparam real UNIT_F       = 177e-15;   // filter bank unit
+    localparam real FIXED_UNITS  = 27.5;
+    localparam real IDEAL_UNITS  = 40.0;
+    localparam real DELAY_S      = 12e-9;     // comparator, timer ramp
+    localparam real OFFSET_V     = 1.5e-3;
+    localparam real REFERENCE_V  = 0.6;       // vdd / 3 at 1.8 V
+    localparam real PLUS_RATIO   = 1.004;
+    localparam real MINUS_RATIO  = 0.996;
+    localparam real RATE_RATIO   = 0.5 / PLUS_RATIO + 0.5 / MINUS_RATIO;
+    localparam real RESISTOR_OHM = (NOMINAL * PERIOD * 1e-9 - DELAY_S) * RATE_RATIO
+                                   / ((1.0 + OFFSET_V / REFERENCE_V) * IDEAL_UNITS * UNIT_F);
+
+    // A corner's R C factor is split as R by factor^0.6 and C by factor^0.4
+    localparam real RESISTOR_SHARE = 0.6;
+
+    logic       clk   = 1'b0;
     logic       rst_n = 1'b0;
     logic       start = 1'b0;
     logic [7:0] target = 8'd78;
     logic       timer_cross;
+    logic       model_cross;
     logic [4:0] code;
     logic       timer_en;
     logic       discharge;
@@ -41,59 +70,83 @@ module costif_cal_tb;
         .done        (done)
     );
 
+    costif_timer timer (
+        .integrate   (integrate),
+        .code        (code),
+        .timer_cross (model_cross)
+    );
+
+    task automatic set_timer(input real factor);
+        real resistor;
+        real unit;
+        resistor = RESISTOR_OHM * factor ** RESISTOR_SHARE;
+        unit     = UNIT_F * factor ** (1.0 - RESISTOR_SHARE);
+        timer.resistor_plus_ohm  = resistor * PLUS_RATIO;
+        timer.resistor_minus_ohm = resistor * MINUS_RATIO;
+        timer.fixed_plus_f       = FIXED_UNITS * unit;
+        timer.fixed_minus_f      = FIXED_UNITS * unit;
+        for (int b = 0; b < 5; b++) begin
+            timer.bit_plus_f[b]  = (2.0 ** b) * unit;
+            timer.bit_minus_f[b] = (2.0 ** b) * unit;
+        end
+        timer.delay_ns    = DELAY_S * 1e9;
+        timer.offset_v    = OFFSET_V;
+        timer.reference_v = REFERENCE_V;
+    endtask
+
+    function automatic real crossing_periods(input logic [4:0] trial_code);
+        crossing_periods = timer.crossing_ns(trial_code) / PERIOD;
+    endfunction
+
     // ------------------------------------------------------------------------
-    // Behavioural timer
+    // Comparator disturbances
     // ------------------------------------------------------------------------
-    // units:          the filter bank size, in units, that would give 2.00 MHz
-    // late_periods:   when positive, the first trial crosses this late instead
-    // gated:          the cross output is gated by integrate, as in the timer core
-    // high_periods:   the comparator starts high for this long after integrate rises
-    real    units;
+    // late_periods:        the first trial's cross rises this late, ungated
+    // held_periods:        cross held high this long after integrate rises
+    // held_from_precharge: cross held high from precharge, ungated
     real    late_periods;
-    logic   gated;
-    real    high_periods;
+    real    held_periods;
+    logic   held_from_precharge;
     logic   discharge_pulse;
     logic   discharge_unknown;
     logic   discharge_rise;
     integer trial;
 
-    logic   comparator = 1'b0;
+    logic   late_owned = 1'b0;
+    logic   late_level = 1'b0;
+    logic   held       = 1'b0;
     logic   injected   = 1'b0;
     logic   unknown    = 1'b0;
 
-    function automatic real crossing_periods(input logic [4:0] trial_code);
-        crossing_periods = NOMINAL * (FIXED_UNITS + trial_code) / units;
-    endfunction
-
-    always @(posedge integrate) begin : ramp
-        real x;
-        x = crossing_periods(code);
-        if (late_periods > 0.0 && trial == 0)
-            x = late_periods;
+    always @(negedge integrate)
         trial = trial + 1;
-        if (high_periods > 0.0) begin
-            comparator = 1'b1;
-            #(high_periods * PERIOD);
-            comparator = 1'b0;
-            #((x - high_periods) * PERIOD);
-        end else begin
-            comparator = 1'b0;
-            #(x * PERIOD);
-        end
-        comparator = 1'b1;
-    end
 
-    // Comparator left high by its offset through precharge
-    always @(posedge precharge)
-        if (!gated && high_periods > 0.0)
-            comparator = 1'b1;
+    // Late first crossing, in place of the model's
+    always @(posedge integrate) if (late_periods > 0.0 && trial == 0) begin : late_ramp
+        late_owned = 1'b1;
+        late_level = 1'b0;
+        #(late_periods * PERIOD);
+        late_level = 1'b1;
+    end
 
     // Comparator reset when the next discharge shorts the arrays
-    always @(posedge discharge) begin
+    always @(posedge discharge) if (late_owned) begin
         #(PERIOD);
-        disable ramp;
-        comparator = 1'b0;
+        disable late_ramp;
+        late_owned = 1'b0;
+        late_level = 1'b0;
     end
+
+    // Comparator high at the start of integrate
+    always @(posedge integrate) if (held_periods > 0.0) begin
+        held = 1'b1;
+        #(held_periods * PERIOD);
+        held = 1'b0;
+    end
+
+    always @(posedge precharge)
+        if (held_from_precharge)
+            held = 1'b1;
 
     // Disturbances in discharge
     always @(posedge discharge) begin
@@ -117,38 +170,45 @@ module costif_cal_tb;
         end
     end
 
-    assign timer_cross = unknown  ? 1'bx :
-                         injected ? 1'b1 :
-                         gated    ? comparator && integrate : comparator;
+    assign timer_cross = unknown    ? 1'bx :
+                         injected   ? 1'b1 :
+                         late_owned ? late_level : model_cross || held;
 
     // ------------------------------------------------------------------------
-    // Reference search
+    // Model's nearest code
     // ------------------------------------------------------------------------
-    // A trial is kept when its synchronised edge lands in periods 25 to 126 of
-    // its cycle and the count (whole periods before the crossing) is below the
-    // target, exactly the rule that the timer and the filter are designed to.
-    function automatic logic [4:0] reference_code(input real unit_count, input integer goal,
-                                                  input real first_late);
-        logic [4:0] trial_code;
-        real        x;
-        integer     edge_count;
-        trial_code = 5'd16;
-        for (int b = 4; b >= 0; b--) begin
-            trial_code[b] = 1'b1;
-            x = NOMINAL * (FIXED_UNITS + trial_code) / unit_count;
-            if (b == 4 && first_late > 0.0)
-                x = first_late;
-            edge_count = $ceil(x);
-            if (!(edge_count >= 8 && edge_count <= 109 && edge_count - 1 < goal))
-                trial_code[b] = 1'b0;
+    // A trial is kept when its count, the whole periods before the crossing,
+    // is below target, so the search ends on the largest code that crosses
+    // before period target of integrate (77.9 periods counts 77 and is kept at
+    // target 78, 78.1 counts 78 and is dropped). Only codes under the limit
+    // are open, which is 16 once a late first trial has cleared the MSB.
+    function automatic logic [4:0] nearest_code(input integer goal, input integer limit);
+        integer count;
+        nearest_code = 5'd0;
+        for (int c = 0; c < limit; c++) begin
+            count = $floor(crossing_periods(c));
+            if (count >= COUNT_FIRST && count <= COUNT_LAST && count < goal)
+                nearest_code = c;
         end
-        reference_code = trial_code;
+    endfunction
+
+    // Distance of the closest crossing from the edge that decides its trial
+    function automatic real decision_margin(input integer goal);
+        real edge_period;
+        real x;
+        edge_period = goal < COUNT_LAST + 1 ? goal : COUNT_LAST + 1;
+        decision_margin = 1e9;
+        for (int c = 0; c < 32; c++) begin
+            x = crossing_periods(c);
+            if ($abs(x - edge_period) < decision_margin)
+                decision_margin = $abs(x - edge_period);
+        end
     endfunction
 
     // ------------------------------------------------------------------------
     // Unknown-output watch
     // ------------------------------------------------------------------------
-    logic [9:0] ever_unknown = '0;
+    logic [5:0] ever_unknown = '0;
     logic       watching     = 1'b0;
 
     always @(posedge clk) if (watching) begin
@@ -166,21 +226,25 @@ module costif_cal_tb;
     integer failures = 0;
     integer cases    = 0;
 
-    task automatic setup(input real unit_count, input integer goal);
-        units             = unit_count;
-        target            = goal[7:0];
-        late_periods      = 0.0;
-        gated             = 1'b1;
-        high_periods      = 0.0;
-        discharge_pulse   = 1'b0;
-        discharge_unknown = 1'b0;
-        discharge_rise    = 1'b0;
-        trial             = 0;
+    task automatic setup(input real factor, input integer goal);
+        set_timer(factor);
+        target              = goal[7:0];
+        late_periods        = 0.0;
+        held_periods        = 0.0;
+        held_from_precharge = 1'b0;
+        discharge_pulse     = 1'b0;
+        discharge_unknown   = 1'b0;
+        discharge_rise      = 1'b0;
+        trial               = 0;
     endtask
 
+    // A crossing within a thousandth of a period of its deciding edge leaves
+    // the expected code open, so such a case fails rather than guess.
     task automatic calibrate(input string name, input logic [4:0] expected);
         real t_start;
         real cycles;
+        real margin;
+        margin = decision_margin(target);
         trial = 0;
         @(negedge clk);
         start = 1'b1;
@@ -194,12 +258,16 @@ module costif_cal_tb;
         disable fork;
         cycles = ($realtime - t_start) / (128.0 * PERIOD);
         cases = cases + 1;
-        if (done !== 1'b1 || code !== expected || timer_en !== 1'b0 || cycles > 5.05) begin
+        if (margin < 1e-3) begin
             failures = failures + 1;
-            $display("MISS %-28s code %0d expected %0d done %b timer_en %b cycles %.2f",
+            $display("MISS %-30s crossing %.4f period from its deciding edge", name, margin);
+        end else if (done !== 1'b1 || code !== expected || timer_en !== 1'b0 || cycles > 5.05) begin
+            failures = failures + 1;
+            $display("MISS %-30s code %0d expected %0d done %b timer_en %b cycles %.2f",
                      name, code, expected, done, timer_en, cycles);
         end else
-            $display("ok   %-28s code %0d cycles %.2f", name, code, cycles);
+            $display("ok   %-30s code %2d cycles %.2f crossing %7.3f margin %.3f",
+                     name, code, cycles, crossing_periods(code), margin);
         repeat (4) @(negedge clk);
     endtask
 
@@ -212,19 +280,28 @@ module costif_cal_tb;
             $display("ok   %s", name);
     endtask
 
+    task automatic start_search;
+        @(negedge clk);
+        start = 1'b1;
+        @(negedge clk);
+        start = 1'b0;
+    endtask
+
     // ------------------------------------------------------------------------
     // Cases
     // ------------------------------------------------------------------------
     // Late rises at 125.9, 126.5 and 127.5 periods into the cycle
-    real    late_cases[3]   = '{109.9, 110.5, 111.5};
-    integer target_cases[5] = '{40, 78, 100, 110, 200};
+    localparam int SWEEP_POINTS = 62;
+    real    late_cases[3]        = '{109.9, 110.5, 111.5};
+    integer target_cases[5]      = '{40, 78, 100, 110, 200};
+    integer range_targets[5]     = '{60, 70, 78, 90, 100};
+    real    range_factors[3]     = '{0.75, 1.00, 1.30};
 
     initial begin
-        real u;
-        int  n;
+        real   factor;
         string name;
 
-        setup(40.0, 78);
+        setup(1.0, 78);
 
         // Reset
         repeat (3) @(negedge clk);
@@ -235,71 +312,69 @@ module costif_cal_tb;
         watching = 1'b1;
         repeat (3) @(negedge clk);
 
-        // Nearest code over the bank range
-        for (n = 0; n < 62; n++) begin
-            u = 28.25 + 0.5 * n;
-            setup(u, 78);
-            $sformat(name, "sweep %.2f units", u);
-            calibrate(name, $rtoi(u - 28.0 + 0.5));
+        // R C sweep at the nominal target
+        for (int n = 0; n < SWEEP_POINTS; n++) begin
+            factor = 0.70 + 0.70 * n / (SWEEP_POINTS - 1);
+            setup(factor, 78);
+            $sformat(name, "rc %.4f target 78", factor);
+            calibrate(name, nearest_code(78, 32));
         end
+
+        // Targets over the stated range
+        for (int i = 0; i < 3; i++)
+            for (int j = 0; j < 5; j++) begin
+                setup(range_factors[i], range_targets[j]);
+                $sformat(name, "rc %.2f target %0d", range_factors[i], range_targets[j]);
+                calibrate(name, nearest_code(range_targets[j], 32));
+            end
 
         // Late crossing in the first trial
         for (int i = 0; i < 3; i++) begin
-            real late;
-            late = late_cases[i];
-            setup(31.3, 78);
-            late_periods = late;
-            gated = 1'b0;
-            $sformat(name, "late cross at %.1f periods", late + 16.0);
-            calibrate(name, reference_code(31.3, 78, late));
+            setup(1.28, 78);
+            late_periods = late_cases[i];
+            $sformat(name, "late cross at %.1f periods", late_cases[i] + 16.0);
+            calibrate(name, nearest_code(78, 16));
         end
 
         // Saturated trial, then a rise in discharge
-        setup(29.0, 78);
+        setup(1.38, 78);
         discharge_rise = 1'b1;
-        calibrate("saturated then rise", 5'd1);
+        check("first trial saturates at rc 1.38", crossing_periods(5'd16) > COUNT_LAST + 2);
+        calibrate("saturated then rise", nearest_code(78, 32));
 
         // Pulse and unknown in discharge
-        setup(40.0, 78);
+        setup(1.0, 78);
         discharge_pulse = 1'b1;
-        calibrate("pulse in discharge", 5'd12);
-        setup(40.0, 78);
+        calibrate("pulse in discharge", nearest_code(78, 32));
+        setup(1.0, 78);
         discharge_unknown = 1'b1;
-        calibrate("unknown in discharge", 5'd12);
+        calibrate("unknown in discharge", nearest_code(78, 32));
 
         // Comparator high when integrate starts
-        setup(40.0, 78);
-        high_periods = 2.5;
-        calibrate("cross high at integrate", 5'd12);
-        setup(34.4, 78);
-        high_periods = 6.0;
-        gated = 1'b0;
-        calibrate("cross high from precharge", 5'd6);
+        setup(1.0, 78);
+        held_periods = 2.5;
+        calibrate("cross high at integrate", nearest_code(78, 32));
+        setup(1.16, 78);
+        held_periods = 6.0;
+        held_from_precharge = 1'b1;
+        calibrate("cross high from precharge", nearest_code(78, 32));
 
-        // Targets
+        // Targets past the stated range
         for (int i = 0; i < 5; i++) begin
-            integer goal;
-            goal = target_cases[i];
-            setup(40.0, goal);
-            $sformat(name, "target %0d", goal);
-            calibrate(name, reference_code(40.0, goal, 0.0));
+            setup(1.0, target_cases[i]);
+            $sformat(name, "target %0d", target_cases[i]);
+            calibrate(name, nearest_code(target_cases[i], 32));
         end
 
         // Restart in the middle of a search
-        setup(48.2, 78);
-        @(negedge clk);
-        start = 1'b1;
-        @(negedge clk);
-        start = 1'b0;
+        setup(0.83, 78);
+        start_search();
         repeat (300) @(negedge clk);
-        calibrate("restart mid-search", 5'd20);
+        calibrate("restart mid-search", nearest_code(78, 32));
 
         // Reset in the middle of a search
-        setup(48.2, 78);
-        @(negedge clk);
-        start = 1'b1;
-        @(negedge clk);
-        start = 1'b0;
+        setup(0.83, 78);
+        start_search();
         repeat (300) @(negedge clk);
         rst_n = 1'b0;
         repeat (2) @(negedge clk);
@@ -307,7 +382,7 @@ module costif_cal_tb;
               code === 5'd16 && timer_en === 1'b0 && done === 1'b0 && integrate === 1'b0);
         rst_n = 1'b1;
         repeat (3) @(negedge clk);
-        calibrate("after reset", 5'd20);
+        calibrate("after reset", nearest_code(78, 32));
 
         $display("cases = %0d", cases);
         $display("failures = %0d", failures);

@@ -343,3 +343,47 @@ gain, put through the same formulas, shows the corrected form
 (``returned = i(vbreak_n) - i(vbreak_p)``, ``ti = returned/(1 - returned)``)
 equal to its gain; the old form was off by up to 76 dB. The figures of runs
 C1 to C5 and X2 for stability_differential came from the old form.
+
+7. Model
+========
+
+7.1 Bits of the timer's array do not add
+----------------------------------------
+
+The first model took each bit of the timer's array as its own code less
+code 0 and added them. At tt its crossings were up to 0.19 period late, and
+at ff_1v90_105c up to 1.2 periods late at codes 22 and 23, so at tt it ended
+one code below the transistors (code 11 against 12). Driving code 6 alone
+gives 60 fF less than bits 1 and 2 measured apart. Each bit's unit node sits
+on the virtual ground when the bit is in and on the output plate when it is
+out, so the coupling between two bits' unit wiring (30 fF at most in the
+extraction) counts only while one of the two is in. The timer bench now also
+measures each pair of bits, the model subtracts twice each pair's coupling
+when both bits are in, and its crossings lie within 0.1 period of the
+transistors' at every trial of the three corners (model bench, runs M1).
+
+7.2 Block decks run at 1.8 V at every corner
+--------------------------------------------
+
+The model bench composes block decks with the corner's header, and the
+comparator and array decks kept their own ``.param vdd = 1.8``, which came
+after the header's and replaced it. At ss_1v70_m40c the divider's Vr read
+0.576 V instead of 0.543 V. The composer now drops a deck's own supply
+parameter, as signoff does for its decks. The final codes were the same
+before and after, because the crossing does not depend on Vr.
+
+7.3 Comparator slips too small to plant
+---------------------------------------
+
+The planted fault that moves a figure of the model was first sought in the
+comparator, whose delay and offset the model reads. On scratch copies at tt
+(comparator bench), cross-coupled loads as large as the diodes raised the
+delay by 4 ns, a third-stage tail 10 um long by 12 ns, the pair's well on vdd
+changed nothing, and one poly load of 54 um against 45 um gave an offset of
+-8.2 mV. Each moves the crossing by less than one code, so no transistor row
+would see it. A diode load of 21 um against 12 um pushed the offset beyond
+the bench's 10 mV sweep, which voids the model's block run. The fault
+is a bank slip instead (four fixed units deleted where two were meant), which
+moves the model's cut-off from 1.9998 to 2.2097 MHz at tt while the model's
+code and the transistors' stay at 12 (code difference 0), and which the
+calibration_code row catches at -4 LSB.

@@ -37,10 +37,10 @@ The table below lists the serious findings.
      - serious
      - The timer array holds half a fixed unit fewer than the bank (now 27.5
        against 28), and a trial is kept when its count is below target.
-     - Logic bench sweep of 62 crossing times over 28.25 to 58.75 bank units;
-       cal bench at tt (row calibration_code); crossing run at high passives,
-       105 C.
-     - Sweep: every case returns the nearest code. Cal at tt in C1: final
+     - Logic bench sweep of the timer model over R C from 0.70 to 1.40 of
+       nominal (62 points) and 15 target cases; cal bench at tt (row
+       calibration_code); crossing run at high passives, 105 C.
+     - Sweep (run L2): every case returns the model's nearest code. Cal at tt in C1: final
        code 12, ideal code 12, code error 0. Crossing run X1 at high
        passives, ff, 105 C, 1.7 V: final code 1, ideal code 1. After the
        extraction and the fixed units' change, C6 gives code error 0 at all
@@ -116,8 +116,9 @@ The table below lists the serious findings.
        results.
      - serious
      - The model bench runs its own transistor calibration.
-     - Model bench at every corner.
-     - Not built; listed as pending.
+     - Model bench at every corner (runs M1 and C9).
+     - Code difference 0 at tt, ss_1v70_m40c and ff_1v90_105c (final codes
+       12, 4 and 22 for both).
 
 2. Minor findings
 =================
@@ -167,7 +168,9 @@ The table below lists the minor findings.
      - Targets of 110 and above could not be measured.
      - Targets 60 to 100 are the stated range; the code saturates outside.
      - Logic bench with targets 40, 78, 100, 110 and 200.
-     - Codes 0, 12, 24, 29 and 29, each equal to the rule's reference.
+     - Codes 0, 12, 23, 28 and 28 (run L2), each equal to the model's nearest
+       code; the figures once given here (24 and 29) were not what the bench
+       printed.
    * - 6
      - The timer had no warm-up allowance.
      - It settles within the first discharge and precharge (0.6 us).
@@ -337,15 +340,27 @@ was drawn. The table below lists its findings.
        code error 0 at all three corners, cut-off 1.9996 to 2.0226 MHz. X5:
        codes 1 to 27 at the crossings (section 6).
    * - 3
-     - A circuit fault aimed at the model's agreement cannot fail it.
-     - The model and its fault come with the model bench.
-     - Not built yet.
-     - Listed in the pending list.
+     - A circuit fault aimed at the model's agreement cannot fail it, because
+       a slip in a block that the model measures moves the model and the
+       transistors alike.
+     - The fault bank_fixed_units deletes four of the bank's fixed units, a
+       schematic block that the model measures, and aims at the
+       calibration_code row. No circuit fault patches timer_core.spice.
+     - The faults check of ``signoff run`` (run C9); the model bench and the
+       cal bench on a patched copy at tt (run F3).
+     - F3: the model's cut-off moves from 1.9998 to 2.2097 MHz and its bank
+       at code 0 from 5.2695 to 4.5626 pF, while the model's and the
+       transistors' codes stay at 12 (difference 0); the cal bench gives
+       -4 LSB and 2.2076 MHz, so calibration_code fails (design note 7.3).
    * - 4
      - The logic bench cannot run over corners.
-     - The logic bench around the model takes stated synthetic parameters.
-     - Not built yet.
-     - Listed in the pending list.
+     - The logic bench drives the timer model with stated synthetic
+       parameters (R C from 0.70 to 1.40 of nominal, targets 60 to 100), and
+       agreement at each corner is the model bench's.
+     - logic_bench and model_agreement (runs L2, M1 and C9).
+     - L2: 95 cases, no failure, no unknown output; the planted slip
+       count_at_target gives 48 failures. M1: code difference 0 at every
+       corner.
    * - 5
      - The timer's OTA has about 40 deg of margin in its unity-gain phase.
      - As finding 4 of section 4: a switched series RC across the virtual

@@ -1,7 +1,8 @@
 # ============================================================================
-# make_cases.py  Writes the synthetic waveform cases of the tests
+# make_cases.py  Writes the synthetic waveform and flow cases of the tests
 # ============================================================================
 
+import json
 import math
 import os
 
@@ -65,7 +66,39 @@ def calibration_run():
     return header, rows
 
 
+def slack_log(setup_ns, hold_ns):
+    """The timing script's log at one corner, its path reports left out."""
+    return "\n".join([
+        "OpenROAD 26Q2",
+        "[INFO ORD-0030] Using 1 thread(s).",
+        "Warning: There is 1 input port missing set_input_delay.",
+        "  timer_cross",
+        "Found 3 unannotated drivers.",
+        f"            {setup_ns:.4f}   slack (MET)",
+        f"setup_slack_ns = {setup_ns:.4f}",
+        f"hold_slack_ns = {hold_ns:.4f}",
+    ]) + "\n"
+
+
+def route_metrics():
+    """Detailed-route metrics whose early passes still had violations."""
+    return {
+        "detailedroute__route__drc_errors__iter:0": 83,
+        "detailedroute__route__drc_errors__iter:1": 10,
+        "detailedroute__route__drc_errors__iter:2": 21,
+        "detailedroute__route__drc_errors__iter:3": 0,
+        "detailedroute__route__drc_errors": 0,
+    }
+
+
+def write_text(name, text):
+    with open(os.path.join(HERE, name), "w") as handle:
+        handle.write(text)
+
+
 if __name__ == "__main__":
     write("ac_first_order_1p234mhz.txt", ["frequency", "gain_db"], first_order(1.234e6))
     header, rows = calibration_run()
     write("cal_two_trials.txt", header, rows)
+    write_text("flow_slack_slow.log", slack_log(9.0081, 0.3962))
+    write_text("flow_route.json", json.dumps(route_metrics(), indent=2) + "\n")

@@ -1,0 +1,170 @@
+# ============================================================================
+# test_model.py  Tests of the model bench's readers and fits
+# ============================================================================
+
+import pytest
+
+from measure import bench, model
+from measure.waveform import WaveformError
+
+
+# ----------------------------------------------------------------------------
+# Printed figures
+# ----------------------------------------------------------------------------
+
+def write(tmp_path, text):
+    path = tmp_path / "run.log"
+    path.write_text(text)
+    return str(path)
+
+
+def test_figures_reads_print_and_echo_lines(tmp_path):
+    log = write(tmp_path, "Circuit: x\nreference_v = 5.76e-01\narray_plus_f = 5.14E-12\n"
+                          "other = 3\n")
+    found = bench.figures(log, ["reference_v", "array_plus_f"])
+    assert found == {"reference_v": 0.576, "array_plus_f": 5.14e-12}
+
+
+def test_figures_fails_on_a_missing_name(tmp_path):
+    log = write(tmp_path, "reference_v = 0.576\n")
+    with pytest.raises(WaveformError):
+        bench.figures(log, ["reference_v", "array_plus_f"])
+
+
+@pytest.mark.parametrize("value", ["nan", "inf", "5.1e-1x"])
+def test_figures_fails_on_a_garbled_value(tmp_path, value):
+    log = write(tmp_path, f"reference_v = {value}\n")
+    with pytest.raises(WaveformError):
+        bench.figures(log, ["reference_v"])
+
+
+def test_figures_fails_on_a_missing_log(tmp_path):
+    with pytest.raises(WaveformError):
+        bench.figures(str(tmp_path / "none.log"), ["reference_v"])
+
+
+# ----------------------------------------------------------------------------
+# Block parameters
+# ----------------------------------------------------------------------------
+
+def timer_log(tmp_path, units_plus, units_minus, coupling=0.0):
+    """Arrays of 27.5 fixed units and binary bits, with one coupling of bits 1 and 2."""
+    lines = ["reference_v = 0.6", "resistor_plus_ohm = 4e5", "resistor_minus_ohm = 4.1e5"]
+    for code in model.TIMER_CODES:
+        short = 2 * coupling if code & 6 == 6 else 0.0
+        lines.append(f"array_plus_f_code{code} = {(27.5 + code) * units_plus - short}")
+        lines.append(f"array_minus_f_code{code} = {(27.5 + code) * units_minus}")
+    return write(tmp_path, "\n".join(lines) + "\n")
+
+
+def test_timer_bits_are_each_bit_less_code_zero(tmp_path):
+    timer = model.timer_parameters(timer_log(tmp_path, 190e-15, 200e-15))
+    assert timer["fixed_plus_f"] == pytest.approx(27.5 * 190e-15)
+    assert timer["bit_plus_f"] == pytest.approx([2 ** bit * 190e-15 for bit in range(5)])
+    assert timer["bit_minus_f"] == pytest.approx([2 ** bit * 200e-15 for bit in range(5)])
+    assert timer["resistor_minus_ohm"] == 4.1e5
+    assert max(abs(value) for value in timer["coupling_plus_f"]) < 1e-20
+
+
+def test_timer_coupling_comes_back_on_its_pair_alone(tmp_path):
+    timer = model.timer_parameters(timer_log(tmp_path, 190e-15, 200e-15, coupling=30e-15))
+    couplings = dict(zip(model.PAIRS, timer["coupling_plus_f"]))
+    assert couplings[(1, 2)] == pytest.approx(30e-15)
+    assert all(abs(value) < 1e-20 for pair, value in couplings.items() if pair != (1, 2))
+    assert model.array_f(timer, "plus", 6) == pytest.approx(33.5 * 190e-15 - 60e-15)
+    assert model.array_f(timer, "plus", 7) == pytest.approx(34.5 * 190e-15 - 60e-15)
+    assert model.array_f(timer, "plus", 5) == pytest.approx(32.5 * 190e-15)
+
+
+def test_timer_fails_on_a_shrinking_bit(tmp_path):
+    with pytest.raises(WaveformError):
+        model.timer_parameters(timer_log(tmp_path, 190e-15, -200e-15))
+
+
+@pytest.mark.parametrize("offset_mv, expected_ns", [(3.0, 10.0 - 15.0), (-3.0, 10.0 + 15.0)])
+def test_comparator_delay_loses_the_offset_share(tmp_path, offset_mv, expected_ns):
+    # At 1.8 V the ramp is 0.6 V in 3 us, so 3 mV takes 15 ns
+    log = write(tmp_path, f"offset_mv = {offset_mv}\ndelay_ns = 10.0\n")
+    found = model.comparator_parameters(log, 1.8)
+    assert found["offset_v"] == pytest.approx(offset_mv * 1e-3)
+    assert found["delay_ns"] == pytest.approx(expected_ns)
+
+
+def test_filter_fit_returns_a_known_line():
+    bank = {"bank_fixed_f": 5e-12, "bank_bit_f": [2 ** bit * 0.2e-12 for bit in range(5)]}
+    slope, shift = 6.6e4, 2e-9
+    cutoffs = [1.0 / (slope * model.bank_f(bank, code) + shift) for code in range(32)]
+    found = model.filter_fit(bank, cutoffs)
+    assert found == pytest.approx((slope, shift), rel=1e-9)
+
+
+def test_filter_fit_fails_when_the_cutoff_rises_with_the_bank():
+    bank = {"bank_fixed_f": 5e-12, "bank_bit_f": [2 ** bit * 0.2e-12 for bit in range(5)]}
+    with pytest.raises(WaveformError):
+        model.filter_fit(bank, [2.0e6] + [0.0] * 30 + [2.5e6])
+
+
+# ----------------------------------------------------------------------------
+# Model log
+# ----------------------------------------------------------------------------
+
+GOOD = """draw 0 reset_code 16 reset_f3db_hz 1821600.0
+trial 0 code 16 crossing_periods 85.296
+trial 1 code 8 crossing_periods 69.619
+trial 2 code 12 crossing_periods 78.045
+trial 3 code 10 crossing_periods 73.747
+trial 4 code 11 crossing_periods 75.676
+draw 0 code 11 f3db_hz 2046300.0
+draws = 1
+"""
+
+
+def test_model_log_gives_codes_and_trials():
+    result = model.parse_model(GOOD, 1)[0]
+    assert result["code"] == 11
+    assert result["reset_code"] == 16
+    assert result["hz"] == pytest.approx(2.0463e6)
+    assert result["trials"][2] == (12, pytest.approx(78.045))
+
+
+@pytest.mark.parametrize("text", [
+    GOOD.replace("draws = 1", "draws = 2"),
+    GOOD.replace("trial 4 code 11 crossing_periods 75.676\n", ""),
+    GOOD.replace("draw 0 code 11 f3db_hz 2046300.0\n", ""),
+    GOOD.replace("85.296", "8x.296"),
+    GOOD + "error: draw 1 has 3 of 26 fields\n",
+    "",
+])
+def test_model_log_fails_when_incomplete_or_garbled(text):
+    with pytest.raises(WaveformError):
+        model.parse_model(text, 1)
+
+
+# ----------------------------------------------------------------------------
+# Model's equations in Icarus
+# ----------------------------------------------------------------------------
+
+def test_model_image_follows_its_equations(tmp_path):
+    # One draw with unequal sides, an offset and a coupling of bits 1 and 2
+    unit = 190e-15
+    timer = {"resistor_plus_ohm": 4.0e5, "resistor_minus_ohm": 4.2e5, "reference_v": 0.6,
+             "fixed_plus_f": 27.5 * unit, "fixed_minus_f": 27.0 * unit,
+             "bit_plus_f": [2 ** bit * unit for bit in range(5)],
+             "bit_minus_f": [2 ** bit * 1.02 * unit for bit in range(5)],
+             "coupling_plus_f": [30e-15 if pair == (1, 2) else 0.0 for pair in model.PAIRS],
+             "coupling_minus_f": [10e-15 if pair == (0, 3) else 0.0 for pair in model.PAIRS]}
+    comparator = {"delay_ns": 10.0, "offset_v": 2e-3}
+    bank = {"bank_fixed_f": 28 * unit, "bank_bit_f": [2 ** bit * unit for bit in range(5)]}
+    slope, shift = 6.6e4, 1e-9
+    fields = model.draw_fields(100, timer, comparator, bank, slope, shift)
+    result = model.run_model(str(tmp_path), [fields])[0]
+
+    for code, periods in result["trials"]:
+        rate = sum(0.5 / (timer[f"resistor_{side}_ohm"] * model.array_f(timer, side, code))
+                   for side in ("plus", "minus"))
+        expected = ((1 + 2e-3 / 0.6) / rate + 10e-9) * 26e6
+        assert periods == pytest.approx(expected, abs=2e-3)
+    assert result["hz"] == pytest.approx(1 / (slope * model.bank_f(bank, result["code"]) + shift),
+                                         rel=1e-6)
+    assert result["reset_code"] == 16
+    assert {code for code, _ in result["trials"]} & {6, 7, 14, 15, 22, 23, 30, 31}
