@@ -53,7 +53,10 @@ The figures below are from run C6, the whole CI on a fresh clone. Its spec
 check printed every row; its only failure was the planted fault
 ota_source_length, whose patch no longer applied to the recompensated OTA.
 The patch was made again and caught in run F2, and run C7 repeats the whole
-CI. The timer core is simulated from its capacitance extraction in every
+CI. Run C9, the whole CI after the model, the yield bench, the flow and the
+last two faults were added, printed the same figures for every earlier row
+and ended in SIGNOFF PASS for both configurations, with all four planted
+faults caught. The timer core is simulated from its capacitance extraction in every
 bench that holds it (cal, thd, top, stability, and the timer bench), and the
 filter's banks carry the array's extracted terms per unit; every other block
 is a schematic with estimated wire loads. The Source column says which.
@@ -80,11 +83,13 @@ three.
 | stability_common_mode (deg) | at least 45 | 78.80 | 76.50 (ss) | extracted timer, schematic filter | C6 |
 | startup, worst of ramp, split and alternate starts (us) | at most 10 | 1.395 | 1.684 (ss) | schematic | C6 |
 | timer_rc, crossing over the core's own R C (timer core's configuration) | 0.99 to 1.01 | 0.9928 | within the limit at all three corners | extracted timer | C6 |
-| model_agreement (LSB) | -1 to 1 | not built | | | pending |
-| model_yield, stretch (%) | at least 99 | not built | | | pending |
-| logic_bench, failed checks | at most 0 | 0 | | Icarus | C6 |
-| logic_reset, unknown outputs | at most 0 | 0 | | Icarus | C6 |
-| flow_setup, flow_hold (ns), flow_route | at least 0, at most 0 | not built | | | pending |
+| model_agreement, model's final code less the transistors' (LSB) | -1 to 1 | 0 | 0 | model from block runs on the extracted timer | M1, C9 |
+| model_yield, stretch, 500 draws at tt (%) | at least 99 | 100 | | model | Y1, C9 |
+| logic_bench, failed checks | at most 0 | 0 | | Icarus, around the timer model | L2, C9 |
+| logic_reset, unknown outputs | at most 0 | 0 | | Icarus | L2, C9 |
+| flow_setup, worse of slow and fast (ns) | at least 0 | 9.008 (slow) | | routed logic, OpenROAD | G1, C9 |
+| flow_hold, worse of slow and fast (ns) | at least 0 | 0.138 (fast) | | routed logic, OpenROAD | G1, C9 |
+| flow_route, detailed-route violations | at most 0 | 0 | | routed logic, OpenROAD | G1, C9 |
 
 The stability rows take the worst of every OTA in every feedback
 configuration: the three integrators at codes 0 and 31, and the timer held in
@@ -133,8 +138,9 @@ a delay of 9.9 to 13.6 ns.
 ![Calibrated response at the three corners](doc/plots/response.png)
 
 The plot above was made by measure/plot_response.py (`make plots`) from the
-cal bench's AC responses of run C6, on the extracted timer, at the final code
-(solid) and at the reset code (dashed).
+cal bench's AC responses of run D1, on the extracted timer, at the final code
+(solid) and at the reset code (dashed), beside the ideal third-order 0.5 dB
+Chebyshev response scaled to 2.00 MHz (dotted).
 
 ![Timer core layout](doc/plots/timer_core_layout.png)
 
@@ -165,10 +171,26 @@ The longest bench is thd at ss_1v70_m40c (about 10 minutes). The whole of
 with the machine otherwise idle, and 10 min 6 s in run C7, with the
 schematic cal run E2 beside it, each from its start to the last line of its
 log. C7 printed the same values.csv as C6, seed for seed, and exited 0.
+Run C9 took 15 min 54 s, with the model and yield benches, the flow and two
+faults more than C8 (the spec check 634 s, the faults 272 s), against the
+30 minutes that CI aims at.
 
-What is not built yet is listed in `signoff/pending`, which CI prints: the
-model and yield benches, the flow, the model's and the logic's planted
-faults, and the datasheet.
+The real-number model (model/, measure/model.py) takes every parameter from
+block runs at the corner on the extracted timer core, runs the logic
+unchanged, and ends on the transistors' final code at all three corners
+(12, 4 and 22, run M1), its crossings within 0.1 clock period of theirs. In
+500 fixed-seed draws of the kit's process and mismatch statistics, supply and
+temperature (run Y1), every calibrated cut-off lies within 3 % of 2.00 MHz
+(-1.45 to +2.75 %). The logic routes in the stock sky130hd OpenROAD flow
+with 9.01 ns of setup and 0.138 ns of hold slack at its slow and fast
+corners and no route violation (run G1). The datasheet, doc/datasheet.rst,
+gives the distributions, the cut-off before and after calibration at every
+corner and crossing, the target sweep and the plots.
+
+The planted faults are ota_source_length (power), array_slot (the timer
+core's LVS), bank_fixed_units (a bank slip that the model measures alike, so
+the calibration_code row catches it) and count_at_target (the logic bench).
+`signoff/pending` is empty.
 
 ## 3. Runs
 
@@ -203,6 +225,15 @@ The figures in this file and in doc/ name one of these runs.
 | E2 | `signoff sim signoff/costif.toml cal --corner tt --schematic --samples 0`, the timer core as its schematic | 2026-12-23 16:56 to 16:59 | 9748228 |
 | C7 | `.ci/run` on a fresh clone with an empty HOME and a copy of shared beside it; timer_core SIGNOFF PASS, costif SIGNOFF OPEN with only the pending rows failing, the fault caught | 2026-12-23 16:56 to 17:06 | 9748228 |
 | C8 | `.ci/run` on a fresh clone (`mktemp -d`) with an empty HOME and a copy of shared beside it, after the OTA's comment and its fault's patch changed; same verdicts, same values.csv as C7, fault caught at 54.7 mW | 2026-12-23 17:14 to 17:25 | 735c729 |
+| D1 | `signoff sim signoff/costif.toml cal --corner C --samples 0 -j 1` at tt, ss_1v70_m40c and ff_1v90_105c; the same figures as C6 | 2026-12-23 18:15 to 18:23 | 733ce1b |
+| D2 | `signoff sim benches/crossing.toml cal --corner C --samples 0 -j 1` at the four crossings; the same figures as X5 | 2026-12-23 18:20 to 18:34 | 733ce1b |
+| L2 | `make logic-bench` and `signoff sim signoff/costif.toml logic`, the bench around the timer model; and `make logic-bench` on a copy with tests/faults/count_at_target.patch applied (48 failures) | 2026-12-23 18:30 to 18:40 | the tree of 6ff5bc9 |
+| M1 | `signoff sim signoff/costif.toml model --corner C` at the three corners | 2026-12-23 18:52 to 18:59 | the tree of 6ff5bc9 |
+| F3 | `signoff sim signoff/costif.toml cal --corner tt --samples 0` and `... model --corner tt` on a copy with tests/faults/bank_fixed_units.patch applied | 2026-12-23 19:04 to 19:07 | the tree of 6ff5bc9 |
+| Y1 | `signoff sim signoff/costif.toml yield --corner tt` | 2026-12-23 19:08 to 19:10 | the tree of 6ff5bc9 |
+| W1 | `make target-sweep`, then `make model-plots YIELD_RUN=... SWEEP_RUN=...` for the plots | 2026-12-23 19:09 to 19:10 | the tree of 6ff5bc9 |
+| G1 | `signoff sim signoff/costif.toml flow`, which runs `make flow` | 2026-12-23 19:14 to 19:16 | the tree of 6ff5bc9 |
+| C9 | `.ci/run` on a fresh clone (`mktemp -d`) with an empty HOME and a copy of shared beside it; SIGNOFF PASS for timer_core and costif, every fault caught (bank_fixed_units at -4 LSB, count_at_target at 48 failures, ota_source_length at 54.7 mW) | 2026-12-23 19:16 to 19:32 | 6ff5bc9 |
 
 ## 4. Tools
 
@@ -212,11 +243,14 @@ that every failure is on the pending list. Layout needs Magic (8.3), Netgen and 
 $PDK_ROOT. It also needs ngspice 45 with
 XSPICE's d_cosim shim for Icarus (ivlng.so, ivlng.vpi) and Icarus's libvvp in
 /usr/local/lib/ngspice, Icarus Verilog 13, GNU make, and Python 3 with NumPy
-and pytest. `.ci/run` installs make and the Python packages and stops if any of
-the other tools is missing. The shim and libvvp come with the machine; CI
+and pytest. The logic's flow needs OpenROAD, Yosys and the stock
+OpenROAD-flow-scripts in /opt/orfs/flow. `.ci/run` installs make and the
+Python packages and stops if any of the other tools is missing. The shim and libvvp come with the machine; CI
 builds the logic's co-simulation image and its testbench from source
 (`make logic`), and the timer core's GDS from its Magic script
-(`make layout`). `make plots` also needs matplotlib, which CI does not use.
+(`make layout`). `make plots` and `make model-plots` also need matplotlib,
+which CI does not use. `make target-sweep` runs the model's target sweep
+outside CI.
 
 ## 5. Set-up
 
