@@ -742,10 +742,11 @@ crossing runs cover them (sections 4 and 5).
 All 500 draws end within 3 % of 2.00 MHz (within_3pct_pct = 100). The
 calibrated error has a mean of +0.66 % and a sigma of 0.88 %, from -1.45 to
 +2.75 %, against -24.7 to +7.1 % at the reset code, and the codes run from 5
-to 19 with none at 0 or 31. The mean is positive because the timer's LSB is
-5 % smaller against its array than the bank's, so the search is exact at
-code 12 and leans high away from it. With the library's corners taken as
-3 sigma (13.8 % and 11.5 %), all 500 draws still end within 3 %.
+to 19 with none at 0 or 31. The locked corners, whose codes lie away from
+12, also end high (+1.13 % at code 4 and +0.89 % at code 22, section 5).
+The cause of the positive mean was not analysed further. With the
+library's corners taken as 3 sigma (13.8 % and 11.5 %), all 500 draws still
+end within 3 %.
 
 .. figure:: plots/yield.png
    :width: 800px

@@ -148,8 +148,12 @@ The table below lists the minor findings.
      - 1.0 um units, and the delay absorbed in the ratio.
      - timer_core crossing with and without the resistor's parasitic, then
        extracted.
-     - Not yet run. The resistor is switched at its virtual-ground end, so
-       its tap end never moves.
+     - Not run as a separate case. The resistor is switched at its
+       virtual-ground end, so its tap end never moves. The model bench (run
+       M1) bounds it: the model's timer takes the resistor at its DC value,
+       with none of the strip's capacitance, and still crosses within 0.1
+       period (0.13 %) of the extracted core in every trial at the three
+       corners, a bound on every effect that the model leaves out together.
    * - 3
      - The integrate drive could be wired so that the ramp diverges.
      - Each input resistor is driven from the tap that its own side's
