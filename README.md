@@ -234,6 +234,7 @@ The figures in this file and in doc/ name one of these runs.
 | W1 | `make target-sweep`, then `make model-plots YIELD_RUN=... SWEEP_RUN=...` for the plots | 2026-12-23 19:09 to 19:10 | the tree of 6ff5bc9 |
 | G1 | `signoff sim signoff/costif.toml flow`, which runs `make flow` | 2026-12-23 19:14 to 19:16 | the tree of 6ff5bc9 |
 | C9 | `.ci/run` on a fresh clone (`mktemp -d`) with an empty HOME and a copy of shared beside it; SIGNOFF PASS for timer_core and costif, every fault caught (bank_fixed_units at -4 LSB, count_at_target at 48 failures, ota_source_length at 54.7 mW) | 2026-12-23 19:16 to 19:32 | 6ff5bc9 |
+| C10 | `.ci/run` on a fresh clone (`mktemp -d`, `HOME` empty, a copy of shared beside it) after the review's documentation fixes; SIGNOFF PASS for both configurations, every fault caught, the same values.csv as C9; 19 min 5 s | 2026-12-23 19:42 to 20:01 | 0387f8d |
 
 ## 4. Tools
 
