@@ -39,8 +39,13 @@ rfilter_code2  filter_code2_source  filter_code2  100
 rfilter_code3  filter_code3_source  filter_code3  100
 rfilter_code4  filter_code4_source  filter_code4  100
 
+vbw0  bw0_source  0  0
+vbw1  bw1_source  0  0
+rbw0  bw0_source  bw0  100
+rbw1  bw1_source  bw1  100
+
 xfilter  inp inn outp outn vcm ib_f1 ib_f2 ib_f3
-+        filter_code0 filter_code1 filter_code2 filter_code3 filter_code4 vdd 0  filter
++        filter_code0 filter_code1 filter_code2 filter_code3 filter_code4 bw0 bw1 vdd 0  filter
 
 cload_p  outp  0     2p
 cload_n  outn  0     2p

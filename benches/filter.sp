@@ -32,15 +32,17 @@ rsourcep    drivep  inp    100
 rsourcen    driven  inn    100
 
 * ----------------------------------------------------------------------------
-* Code 12
+* Code 12, mode pins
 * ----------------------------------------------------------------------------
 rhigh       high    vdd    100
 rlow        low     vss    100
+vbw0        bw0     vss    0
+vbw1        bw1     vss    0
 
 * ----------------------------------------------------------------------------
 * Filter and ADC load
 * ----------------------------------------------------------------------------
-xfilter     inp  inn  outp  outn  vcm  ib1  ib2  ib3  low  low  high  high  low  vdd  vss  filter
+xfilter     inp  inn  outp  outn  vcm  ib1  ib2  ib3  low  low  high  high  low  bw0  bw1  vdd  vss  filter
 cloadp      outp    vss    2p
 cloadn      outn    vss    2p
 rload       outp    outn   20k
@@ -49,6 +51,8 @@ rload       outp    outn   20k
 set num_threads=1
 
 op
+let supply = v(vdd)
+set high_level = $&supply
 let supply_ma = -i(vsupply)*1e3
 print supply_ma
 
@@ -59,6 +63,7 @@ let tail2_headroom_v = v(vdd) - v(xfilter.xota2.tail)
 let tail3_headroom_v = v(vdd) - v(xfilter.xota3.tail)
 print tail1_headroom_v tail2_headroom_v tail3_headroom_v
 
+* 2 MHz mode
 ac dec 200 1k 100meg
 let gain = db(v(outp) - v(outn))
 
@@ -78,6 +83,38 @@ if f3db_hz gt 0
   let f3db_mhz      = f3db_hz/1e6
   let atten_6mhz_db = -gain_6mhz_db
   print dc_gain_db passband_max_db passband_min_db f3db_mhz atten_6mhz_db
+end
+set mode2_hz = $&f3db_hz
+
+* 1 MHz mode
+alter vbw0 dc = $high_level
+ac dec 200 1k 100meg
+let gain = db(v(outp) - v(outn))
+let mode1_dc_db = 0
+let mode1_f3db_hz = 0
+meas ac mode1_dc_db   find gain at=1k
+let edge = mode1_dc_db - 3
+meas ac mode1_f3db_hz when gain=edge fall=last
+if mode1_f3db_hz gt 0
+  let mode1_f3db_mhz = mode1_f3db_hz/1e6
+  let mode1_ratio = mode1_f3db_hz/$mode2_hz*2
+  print mode1_f3db_mhz mode1_ratio
+end
+
+* 4 MHz mode
+alter vbw0 dc = 0
+alter vbw1 dc = $high_level
+ac dec 200 1k 100meg
+let gain = db(v(outp) - v(outn))
+let mode4_dc_db = 0
+let mode4_f3db_hz = 0
+meas ac mode4_dc_db   find gain at=1k
+let edge = mode4_dc_db - 3
+meas ac mode4_f3db_hz when gain=edge fall=last
+if mode4_f3db_hz gt 0
+  let mode4_f3db_mhz = mode4_f3db_hz/1e6
+  let mode4_ratio = mode4_f3db_hz/$mode2_hz/2
+  print mode4_f3db_mhz mode4_ratio
 end
 .endc
 

@@ -28,7 +28,7 @@ rsourcep    drivep  inp    100
 rsourcen    driven  inn    100
 
 * ----------------------------------------------------------------------------
-* Code 12
+* Code 12, 2 MHz mode
 * ----------------------------------------------------------------------------
 rhigh       high    vdd    100
 rlow        low     vss    100
@@ -36,7 +36,7 @@ rlow        low     vss    100
 * ----------------------------------------------------------------------------
 * Filter and ADC load
 * ----------------------------------------------------------------------------
-xfilter     inp  inn  outp  outn  vcm  ib1  ib2  ib3  low  low  high  high  low  vdd  vss  filter
+xfilter     inp  inn  outp  outn  vcm  ib1  ib2  ib3  low  low  high  high  low  low  low  vdd  vss  filter
 cloadp      outp    vss    2p
 cloadn      outn    vss    2p
 rload       outp    outn   20k

@@ -23,7 +23,7 @@ rsource_p  drive_p  inp   100
 rsource_n  drive_n  inn   100
 
 * ----------------------------------------------------------------------------
-* Control pins: timer off, code 12, through 1 kohm
+* Control pins: timer off, codes 12, 2 MHz mode, through 1 kohm
 * ----------------------------------------------------------------------------
 vlow     low   0  0
 vhigh    high  0  {vdd}
@@ -36,8 +36,16 @@ rcode1      low   code1      1k
 rcode2      high  code2      1k
 rcode3      high  code3      1k
 rcode4      low   code4      1k
+rfcode0     low   fcode0     1k
+rfcode1     low   fcode1     1k
+rfcode2     high  fcode2     1k
+rfcode3     high  fcode3     1k
+rfcode4     low   fcode4     1k
+rbw0        low   bw0        1k
+rbw1        low   bw1        1k
 
-xcostif  inp inn outp outn vcm ibias code0 code1 code2 code3 code4
+xcostif  inp inn outp outn vcm ibias fcode0 fcode1 fcode2 fcode3 fcode4
++        code0 code1 code2 code3 code4 bw0 bw1
 +        timer_en discharge precharge integrate cross vdd 0  costif
 
 cload_p  outp  0     2p

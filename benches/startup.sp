@@ -33,7 +33,7 @@ rsourcep    drive   inp    100
 rsourcen    drive   inn    100
 
 * ----------------------------------------------------------------------------
-* Code 12
+* Code 12, 2 MHz mode
 * ----------------------------------------------------------------------------
 rhigh       high    vdd    100
 rlow        low     vss    100
@@ -41,7 +41,7 @@ rlow        low     vss    100
 * ----------------------------------------------------------------------------
 * Filter and ADC load
 * ----------------------------------------------------------------------------
-xfilter     inp  inn  outp  outn  vcm  ib1  ib2  ib3  low  low  high  high  low  vdd  vss  filter
+xfilter     inp  inn  outp  outn  vcm  ib1  ib2  ib3  low  low  high  high  low  low  low  vdd  vss  filter
 cloadp      outp    vss    2p
 cloadn      outn    vss    2p
 rload       outp    outn   20k
@@ -73,7 +73,7 @@ rsourcesplitp       middlesplit      splitinp        100
 rsourcesplitn       middlesplit      splitinn        100
 
 xsplit              splitinp  splitinn  splitp  splitn  vcmsplit  ib1split  ib2split  ib3split
-+                   lowon  lowon  highon  highon  lowon  vddon  vss  filter
++                   lowon  lowon  highon  highon  lowon  lowon  lowon  vddon  vss  filter
 cloadsplitp         splitp           vss             2p
 cloadsplitn         splitn           vss             2p
 rloadsplit          splitp           splitn          20k
@@ -92,7 +92,7 @@ rsourcealternaten   middlealternate  alternateinn    100
 
 xalternate          alternateinp  alternateinn  alternatep  alternaten  vcmalternate
 +                   ib1alternate  ib2alternate  ib3alternate
-+                   lowon  lowon  highon  highon  lowon  vddon  vss  filter
++                   lowon  lowon  highon  highon  lowon  lowon  lowon  vddon  vss  filter
 cloadalternatep     alternatep       vss             2p
 cloadalternaten     alternaten       vss             2p
 rloadalternate      alternatep       alternaten      20k

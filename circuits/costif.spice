@@ -5,7 +5,8 @@
 .include filter.spice
 .include timer.spice
 
-.subckt costif inp inn outp outn vcm ibias code0 code1 code2 code3 code4
+.subckt costif inp inn outp outn vcm ibias fcode0 fcode1 fcode2 fcode3 fcode4
++              code0 code1 code2 code3 code4 bw0 bw1
 +              timer_en discharge precharge integrate cross vdd vss
 
 * ----------------------------------------------------------------------------
@@ -16,8 +17,9 @@ xbias   ibias timer_en ib_f1 ib_f2 ib_f3 ib_ota ib_cmp vcm vdd vss  bias
 * ----------------------------------------------------------------------------
 * Signal path
 * ----------------------------------------------------------------------------
+* The filter holds the code found at done, the timer takes every trial code
 xfilter inp inn outp outn vcm ib_f1 ib_f2 ib_f3
-+       code0 code1 code2 code3 code4 vdd vss  filter
++       fcode0 fcode1 fcode2 fcode3 fcode4 bw0 bw1 vdd vss  filter
 
 * ----------------------------------------------------------------------------
 * Calibration timer

@@ -2,7 +2,7 @@
 * filter.spice  Third-order Chebyshev active-RC leapfrog low-pass
 * ============================================================================
 
-.subckt filter inp inn outp outn vcm ib1 ib2 ib3 code0 code1 code2 code3 code4 vdd vss
+.subckt filter inp inn outp outn vcm ib1 ib2 ib3 code0 code1 code2 code3 code4 bw0 bw1 vdd vss
 
 * ----------------------------------------------------------------------------
 * Integrators
@@ -24,46 +24,44 @@ xota3       inp3    inn3    outp    outn    vcm    ib3    vdd    vdd    vss  ota
 xbanks3     inp3    inn3    outn    outp    code0  code1  code2  code3  code4  vdd  vss  bank_pair
 
 * ----------------------------------------------------------------------------
+* Bandwidth select
+* ----------------------------------------------------------------------------
+xmode       bw0  bw1  en1  en2  en4  vdd  vss  mode_select
+
+* ----------------------------------------------------------------------------
 * Resistors
 * ----------------------------------------------------------------------------
-* One res_high_po segment is 299.5 ohm of head plus 325.3 ohm/um of body over
-* l + 0.247 um at tt. The 10.0 kohm segment is the timer's unit too.
+* Values are those of the 2 MHz mode. One res_high_po segment is 299.5 ohm of
+* head plus 325.3 ohm/um of body over l + 0.247 um at tt, and the 10.0 kohm
+* segment is the timer's unit too. Switch fingers scale as 1/R.
 
 * input, +Vin
-xinputp     inp     inp1    vss  sky130_fd_pr__res_high_po  w=1.0  l=29.26  $ 9.9 kohm, 10.0 with the source
-xinputn     inn     inn1    vss  sky130_fd_pr__res_high_po  w=1.0  l=29.26
+xinputp     inp    inp1   en1  en2  en4  vss  mode_resistor   l=29.26  wf=8.29  $ 9.9 kohm, 10.0 with the source
+xinputn     inn    inn1   en1  en2  en4  vss  mode_resistor   l=29.26  wf=8.29
 
 * INT1 loss, -V1
-xloss1pa    out1n   loss1p  vss  sky130_fd_pr__res_high_po  w=1.0  l=29.57  $ Ra = 20.0 kohm, g1/wp with 7.42 pF
-xloss1pb    loss1p  inp1    vss  sky130_fd_pr__res_high_po  w=1.0  l=29.57
-xloss1na    out1p   loss1n  vss  sky130_fd_pr__res_high_po  w=1.0  l=29.57
-xloss1nb    loss1n  inn1    vss  sky130_fd_pr__res_high_po  w=1.0  l=29.57
+xloss1p     out1n  inp1   out1p  en1  en2  en4  vss  mode_resistor2  l=29.57  wf=4.10  cs=10.64  cc=9.64  $ Ra = 20.0 kohm, g1/wp with 7.42 pF
+xloss1n     out1p  inn1   out1n  en1  en2  en4  vss  mode_resistor2  l=29.57  wf=4.10  cs=10.64  cc=9.64
 
 * INT2 into INT1, -V2
-xback1p     out2n   inp1    vss  sky130_fd_pr__res_high_po  w=1.0  l=33.26  $ 11.2 kohm, 0.56 Ra
-xback1n     out2p   inn1    vss  sky130_fd_pr__res_high_po  w=1.0  l=33.26
+xback1p     out2n  inp1   en1  en2  en4  vss  mode_resistor   l=33.26  wf=7.33  $ 11.2 kohm, 0.56 Ra
+xback1n     out2p  inn1   en1  en2  en4  vss  mode_resistor   l=33.26  wf=7.33
 
 * INT1 into INT2, +V1
-xfore2pa    out1p   fore2p  vss  sky130_fd_pr__res_high_po  w=1.0  l=36.49  $ 24.5 kohm, g2/g1 Ra/0.56
-xfore2pb    fore2p  inp2    vss  sky130_fd_pr__res_high_po  w=1.0  l=36.49
-xfore2na    out1n   fore2n  vss  sky130_fd_pr__res_high_po  w=1.0  l=36.49
-xfore2nb    fore2n  inn2    vss  sky130_fd_pr__res_high_po  w=1.0  l=36.49
+xfore2p     out1p  inp2   out2p  en1  en2  en4  vss  mode_resistor2  l=36.49  wf=3.35  cs=4.21  cc=3.81  $ 24.5 kohm, g2/g1 Ra/0.56
+xfore2n     out1n  inn2   out2n  en1  en2  en4  vss  mode_resistor2  l=36.49  wf=3.35  cs=4.21  cc=3.81
 
 * INT3 into INT2, -V3
-xback2pa    outn    back2p  vss  sky130_fd_pr__res_high_po  w=1.0  l=36.49  $ 24.5 kohm
-xback2pb    back2p  inp2    vss  sky130_fd_pr__res_high_po  w=1.0  l=36.49
-xback2na    outp    back2n  vss  sky130_fd_pr__res_high_po  w=1.0  l=36.49
-xback2nb    back2n  inn2    vss  sky130_fd_pr__res_high_po  w=1.0  l=36.49
+xback2p     outn   inp2   out2p  en1  en2  en4  vss  mode_resistor2  l=36.49  wf=3.35  cs=4.21  cc=3.81  $ 24.5 kohm
+xback2n     outp   inn2   out2n  en1  en2  en4  vss  mode_resistor2  l=36.49  wf=3.35  cs=4.21  cc=3.81
 
 * INT2 into INT3, +V2
-xfore3p     out2p   inp3    vss  sky130_fd_pr__res_high_po  w=1.0  l=33.26  $ 11.2 kohm
-xfore3n     out2n   inn3    vss  sky130_fd_pr__res_high_po  w=1.0  l=33.26
+xfore3p     out2p  inp3   en1  en2  en4  vss  mode_resistor   l=33.26  wf=7.33  $ 11.2 kohm
+xfore3n     out2n  inn3   en1  en2  en4  vss  mode_resistor   l=33.26  wf=7.33
 
 * INT3 loss, -V3
-xloss3pa    outn    loss3p  vss  sky130_fd_pr__res_high_po  w=1.0  l=29.57  $ Ra = 20.0 kohm
-xloss3pb    loss3p  inp3    vss  sky130_fd_pr__res_high_po  w=1.0  l=29.57
-xloss3na    outp    loss3n  vss  sky130_fd_pr__res_high_po  w=1.0  l=29.57
-xloss3nb    loss3n  inn3    vss  sky130_fd_pr__res_high_po  w=1.0  l=29.57
+xloss3p     outn   inp3   outp   en1  en2  en4  vss  mode_resistor2  l=29.57  wf=4.10  cs=8.04  cc=7.28  $ Ra = 20.0 kohm
+xloss3n     outp   inn3   outn   en1  en2  en4  vss  mode_resistor2  l=29.57  wf=4.10  cs=8.04  cc=7.28
 
 * ----------------------------------------------------------------------------
 * Wire loads
