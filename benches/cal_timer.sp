@@ -47,7 +47,8 @@ cstart  start  0  10f
 .model calibration d_cosim simulation="ivlng" sim_args=["costif_cal_cosim.vvp"]
 
 xlogic  clk rst_n start cross done integrate precharge discharge timer_en
-+       code0 code1 code2 code3 code4 vdd 0  calibration_logic
++       code0 code1 code2 code3 code4
++       filter_code0 filter_code1 filter_code2 filter_code3 filter_code4 vdd 0  calibration_logic
 
 * ----------------------------------------------------------------------------
 * Analysis

@@ -6,12 +6,13 @@
 
 module costif_cal_cosim (
     input  logic [11:0] in_vector,
-    output logic [9:0]  out_vector
+    output logic [14:0] out_vector
 );
 
     // ------------------------------------------------------------------------
     // Input vector: clk, rst_n, start, timer_cross, target[7:0]
-    // Output vector: code[4:0], timer_en, discharge, precharge, integrate, done
+    // Output vector: code[4:0], timer_en, discharge, precharge, integrate, done,
+    // filter_code[4:0]
     // ------------------------------------------------------------------------
     costif_cal logic_core (
         .clk         (in_vector[0]),
@@ -24,7 +25,8 @@ module costif_cal_cosim (
         .discharge   (out_vector[6]),
         .precharge   (out_vector[7]),
         .integrate   (out_vector[8]),
-        .done        (out_vector[9])
+        .done        (out_vector[9]),
+        .filter_code (out_vector[14:10])
     );
 
 endmodule

@@ -48,6 +48,7 @@ module costif_cal_tb;
     logic       timer_cross;
     logic       model_cross;
     logic [4:0] code;
+    logic [4:0] filter_code;
     logic       timer_en;
     logic       discharge;
     logic       precharge;
@@ -63,6 +64,7 @@ module costif_cal_tb;
         .target      (target),
         .timer_cross (timer_cross),
         .code        (code),
+        .filter_code (filter_code),
         .timer_en    (timer_en),
         .discharge   (discharge),
         .precharge   (precharge),
@@ -104,12 +106,19 @@ module costif_cal_tb;
     // late_periods:        the first trial's cross rises this late, ungated
     // held_periods:        cross held high this long after integrate rises
     // held_from_precharge: cross held high from precharge, ungated
+    // integrate_glitch:    a pulse before the detector arms and one after
+    //                      integrate ends, both sampled
+    // integrate_unknown:   an unknown at the same two places
+    // bounce:              the comparator drops briefly after it rises
     real    late_periods;
     real    held_periods;
     logic   held_from_precharge;
     logic   discharge_pulse;
     logic   discharge_unknown;
     logic   discharge_rise;
+    logic   integrate_glitch;
+    logic   integrate_unknown;
+    logic   bounce;
     integer trial;
 
     logic   late_owned = 1'b0;
@@ -117,6 +126,7 @@ module costif_cal_tb;
     logic   held       = 1'b0;
     logic   injected   = 1'b0;
     logic   unknown    = 1'b0;
+    logic   dropped    = 1'b0;
 
     always @(negedge integrate)
         trial = trial + 1;
@@ -170,9 +180,50 @@ module costif_cal_tb;
         end
     end
 
+    // Disturbances in integrate. The detector arms at period 24 and takes one
+    // rise per trial, so a cross two and a half periods into integrate, or
+    // after integrate has ended, must leave the trial's count alone.
+    always @(posedge integrate) begin
+        if (integrate_glitch) begin
+            #(2.5 * PERIOD);
+            injected = 1'b1;
+            #(1.0 * PERIOD);
+            injected = 1'b0;
+        end
+        if (integrate_unknown) begin
+            #(2.5 * PERIOD);
+            unknown = 1'b1;
+            #(1.0 * PERIOD);
+            unknown = 1'b0;
+        end
+    end
+
+    always @(negedge integrate) begin
+        if (integrate_glitch) begin
+            #(5.5 * PERIOD);
+            injected = 1'b1;
+            #(1.0 * PERIOD);
+            injected = 1'b0;
+        end
+        if (integrate_unknown) begin
+            #(5.5 * PERIOD);
+            unknown = 1'b1;
+            #(1.0 * PERIOD);
+            unknown = 1'b0;
+        end
+    end
+
+    // A drop 1.2 periods after the rise: the first rise is sampled before it
+    always @(posedge model_cross) if (bounce) begin
+        #(1.2 * PERIOD);
+        dropped = 1'b1;
+        #(0.4 * PERIOD);
+        dropped = 1'b0;
+    end
+
     assign timer_cross = unknown    ? 1'bx :
                          injected   ? 1'b1 :
-                         late_owned ? late_level : model_cross || held;
+                         late_owned ? late_level : (model_cross && !dropped) || held;
 
     // ------------------------------------------------------------------------
     // Model's nearest code
@@ -208,7 +259,7 @@ module costif_cal_tb;
     // ------------------------------------------------------------------------
     // Unknown-output watch
     // ------------------------------------------------------------------------
-    logic [5:0] ever_unknown = '0;
+    logic [6:0] ever_unknown = '0;
     logic       watching     = 1'b0;
 
     always @(posedge clk) if (watching) begin
@@ -218,6 +269,33 @@ module costif_cal_tb;
         if ($isunknown(precharge)) ever_unknown[3] = 1'b1;
         if ($isunknown(integrate)) ever_unknown[4] = 1'b1;
         if ($isunknown(done))      ever_unknown[5] = 1'b1;
+        if ($isunknown(filter_code)) ever_unknown[6] = 1'b1;
+    end
+
+    // ------------------------------------------------------------------------
+    // Filter-code watch
+    // ------------------------------------------------------------------------
+    // The held code may move only in reset, or in the period in which done
+    // rises, and then to the search's code. Sampled once a period, between
+    // the logic's edges.
+    integer     filter_moves = 0;
+    logic [4:0] filter_last;
+    logic       done_last;
+    logic       reset_seen   = 1'b1;
+
+    always @(negedge rst_n)
+        reset_seen = 1'b1;
+
+    always @(negedge clk) begin
+        if (watching && filter_code !== filter_last && !reset_seen
+            && !(done === 1'b1 && done_last === 1'b0 && filter_code === code)) begin
+            filter_moves = filter_moves + 1;
+            $display("     filter code %0d to %0d with done %b at %.1f ns",
+                     filter_last, filter_code, done, $realtime);
+        end
+        filter_last = filter_code;
+        done_last   = done;
+        reset_seen  = !rst_n;
     end
 
     // ------------------------------------------------------------------------
@@ -235,6 +313,9 @@ module costif_cal_tb;
         discharge_pulse     = 1'b0;
         discharge_unknown   = 1'b0;
         discharge_rise      = 1'b0;
+        integrate_glitch    = 1'b0;
+        integrate_unknown   = 1'b0;
+        bounce              = 1'b0;
         trial               = 0;
     endtask
 
@@ -261,10 +342,11 @@ module costif_cal_tb;
         if (margin < 1e-3) begin
             failures = failures + 1;
             $display("MISS %-30s crossing %.4f period from its deciding edge", name, margin);
-        end else if (done !== 1'b1 || code !== expected || timer_en !== 1'b0 || cycles > 5.05) begin
+        end else if (done !== 1'b1 || code !== expected || filter_code !== code
+                     || timer_en !== 1'b0 || cycles > 5.05) begin
             failures = failures + 1;
-            $display("MISS %-30s code %0d expected %0d done %b timer_en %b cycles %.2f",
-                     name, code, expected, done, timer_en, cycles);
+            $display("MISS %-30s code %0d expected %0d filter code %0d done %b timer_en %b cycles %.2f",
+                     name, code, expected, filter_code, done, timer_en, cycles);
         end else
             $display("ok   %-30s code %2d cycles %.2f crossing %7.3f margin %.3f",
                      name, code, cycles, crossing_periods(code), margin);
@@ -285,6 +367,50 @@ module costif_cal_tb;
         start = 1'b1;
         @(negedge clk);
         start = 1'b0;
+    endtask
+
+    // A search from a held filter code, which must differ from the expected
+    // one for the hold to show. The held code stays through the whole search,
+    // a new start at restart_at periods included, and takes the search's
+    // code in the period in which done rises. The time-out counts from the
+    // last start.
+    task automatic held_search(input string name, input logic [4:0] expected,
+                               input integer restart_at);
+        logic [4:0] held_code;
+        integer     moved;
+        integer     periods;
+        integer     since_start;
+        held_code   = filter_code;
+        moved       = 0;
+        periods     = 0;
+        since_start = 0;
+        trial       = 0;
+        start_search();
+        while (done !== 1'b1 && since_start < 7 * 128) begin
+            if (filter_code !== held_code)
+                moved = moved + 1;
+            if (periods == restart_at) begin
+                start = 1'b1;
+                @(negedge clk);
+                start = 1'b0;
+                trial       = 0;
+                since_start = 0;
+            end else begin
+                @(negedge clk);
+                since_start = since_start + 1;
+            end
+            periods = periods + 1;
+        end
+        cases = cases + 1;
+        if (held_code === expected || moved != 0 || done !== 1'b1
+            || code !== expected || filter_code !== code) begin
+            failures = failures + 1;
+            $display("MISS %-30s held %0d moved in %0d periods, code %0d filter code %0d expected %0d done %b",
+                     name, held_code, moved, code, filter_code, expected, done);
+        end else
+            $display("ok   %-30s held %2d for %0d periods, then %2d at done",
+                     name, held_code, periods, filter_code);
+        repeat (4) @(negedge clk);
     endtask
 
     // ------------------------------------------------------------------------
@@ -308,6 +434,7 @@ module costif_cal_tb;
         check("reset code 16, timer off",
               code === 5'd16 && timer_en === 1'b0 && done === 1'b0
               && discharge === 1'b0 && precharge === 1'b0 && integrate === 1'b0);
+        check("reset filter code 16", filter_code === 5'd16);
         rst_n = 1'b1;
         watching = 1'b1;
         repeat (3) @(negedge clk);
@@ -383,6 +510,55 @@ module costif_cal_tb;
         rst_n = 1'b1;
         repeat (3) @(negedge clk);
         calibrate("after reset", nearest_code(78, 32));
+
+        // Held filter code. The searches alternate between rc 1.00 and 0.83,
+        // whose codes differ, so that a code loaded early shows.
+        setup(1.0, 78);
+        held_search("filter code held to done", nearest_code(78, 32), -1);
+
+        setup(0.83, 78);
+        held_search("start in a search", nearest_code(78, 32), 300);
+
+        // Reset in a search: the held code goes to the reset code, and stays
+        // there until a search is done
+        begin
+            logic [4:0] held_code;
+            integer     moved;
+            held_code = filter_code;
+            moved     = 0;
+            setup(1.0, 78);
+            start_search();
+            repeat (300) begin
+                @(negedge clk);
+                if (filter_code !== held_code)
+                    moved = moved + 1;
+            end
+            rst_n = 1'b0;
+            repeat (2) @(negedge clk);
+            check("filter code held until reset", moved == 0 && held_code !== 5'd16);
+            check("reset in a search, filter code 16", filter_code === 5'd16);
+            rst_n = 1'b1;
+            repeat (2 * 128) begin
+                @(negedge clk);
+                if (filter_code !== 5'd16)
+                    moved = moved + 1;
+            end
+            check("filter code 16 after reset, no start", moved == 0);
+            held_search("search after reset", nearest_code(78, 32), -1);
+        end
+
+        setup(0.83, 78);
+        discharge_unknown = 1'b1;
+        integrate_unknown = 1'b1;
+        held_search("unknown cross in a search", nearest_code(78, 32), -1);
+
+        setup(1.0, 78);
+        discharge_pulse  = 1'b1;
+        integrate_glitch = 1'b1;
+        bounce           = 1'b1;
+        held_search("glitching cross in a search", nearest_code(78, 32), -1);
+
+        check("filter code moved only at done or in reset", filter_moves == 0);
 
         $display("cases = %0d", cases);
         $display("failures = %0d", failures);

@@ -31,7 +31,13 @@ rsource_n  drive_n  inn   100
 * ----------------------------------------------------------------------------
 * Costif and its ADC load
 * ----------------------------------------------------------------------------
-xcostif  inp inn outp outn vcm ibias code0 code1 code2 code3 code4
+* 2 MHz mode
+vbw0     bw0   0  0
+vbw1     bw1   0  0
+
+xcostif  inp inn outp outn vcm ibias
++        filter_code0 filter_code1 filter_code2 filter_code3 filter_code4
++        code0 code1 code2 code3 code4 bw0 bw1
 +        timer_en discharge precharge integrate cross vdd 0  costif
 
 cload_p  outp  0     2p
@@ -56,7 +62,8 @@ cstart  start  0  10f
 .model calibration d_cosim simulation="ivlng" sim_args=["costif_cal_cosim.vvp"]
 
 xlogic  clk rst_n start cross done integrate precharge discharge timer_en
-+       code0 code1 code2 code3 code4 vdd 0  calibration_logic
++       code0 code1 code2 code3 code4
++       filter_code0 filter_code1 filter_code2 filter_code3 filter_code4 vdd 0  calibration_logic
 
 * ----------------------------------------------------------------------------
 * Analysis

@@ -31,7 +31,13 @@ rsource_n  drive_n  inn   100
 * ----------------------------------------------------------------------------
 * Costif and its ADC load
 * ----------------------------------------------------------------------------
-xcostif  inp inn outp outn vcm ibias code0 code1 code2 code3 code4
+* 2 MHz mode
+vbw0     bw0   0  0
+vbw1     bw1   0  0
+
+xcostif  inp inn outp outn vcm ibias
++        filter_code0 filter_code1 filter_code2 filter_code3 filter_code4
++        code0 code1 code2 code3 code4 bw0 bw1
 +        timer_en discharge precharge integrate cross vdd 0  costif
 
 cload_p  outp  0     2p
@@ -56,7 +62,8 @@ cstart  start  0  10f
 .model calibration d_cosim simulation="ivlng" sim_args=["costif_cal_cosim.vvp"]
 
 xlogic  clk rst_n start cross done integrate precharge discharge timer_en
-+       code0 code1 code2 code3 code4 vdd 0  calibration_logic
++       code0 code1 code2 code3 code4
++       filter_code0 filter_code1 filter_code2 filter_code3 filter_code4 vdd 0  calibration_logic
 
 * ----------------------------------------------------------------------------
 * Analysis
@@ -65,7 +72,8 @@ xlogic  clk rst_n start cross done integrate precharge discharge timer_en
 * after that.
 .control
 shell cp $ROOT/build/costif_cal_cosim.vvp costif_cal_cosim.vvp
-save outp outn done code0 code1 code2 code3 code4 signal_p signal_n
+save outp outn done filter_code0 filter_code1 filter_code2 filter_code3 filter_code4
++    signal_p signal_n
 tran 5n 30u
 let out    = v(outp) - v(outn)
 let signal = v(signal_p) - v(signal_n)
@@ -73,9 +81,12 @@ meas tran done_time when v(done)=0.9 rise=1
 meas tran out_pp    pp out    from=28u to=30u
 meas tran in_pp     pp signal from=28u to=30u
 let supply = @vdd[dc]
-let final_code = floor((v(code0)[length(v(code0))-1] + 2 * v(code1)[length(v(code1))-1]
-+                + 4 * v(code2)[length(v(code2))-1] + 8 * v(code3)[length(v(code3))-1]
-+                + 16 * v(code4)[length(v(code4))-1]) / supply + 0.5)
+* The final code is the one that the filter holds
+let final_code = floor((v(filter_code0)[length(v(filter_code0))-1]
++                + 2 * v(filter_code1)[length(v(filter_code1))-1]
++                + 4 * v(filter_code2)[length(v(filter_code2))-1]
++                + 8 * v(filter_code3)[length(v(filter_code3))-1]
++                + 16 * v(filter_code4)[length(v(filter_code4))-1]) / supply + 0.5)
 if done_time lt 26u
   let gain_fc_db = db(out_pp / in_pp)
   print final_code

@@ -16,6 +16,7 @@ module costif_model;
     logic [7:0] target;
     logic       timer_cross;
     logic [4:0] code;
+    logic [4:0] filter_code;
     logic       timer_en;
     logic       discharge;
     logic       precharge;
@@ -34,6 +35,7 @@ module costif_model;
         .target      (target),
         .timer_cross (timer_cross),
         .code        (code),
+        .filter_code (filter_code),
         .timer_en    (timer_en),
         .discharge   (discharge),
         .precharge   (precharge),
@@ -141,8 +143,9 @@ module costif_model;
         rst_n = 1'b0;
         repeat (2) @(negedge clk);
         rst_n = 1'b1;
-        $display("draw %0d reset_code %0d reset_f3db_hz %.1f", number, code,
-                 filter.cutoff_hz(code));
+        // The filter takes the held code, the timer the trial code
+        $display("draw %0d reset_code %0d reset_f3db_hz %.1f", number, filter_code,
+                 filter.cutoff_hz(filter_code));
         @(negedge clk);
         start = 1'b1;
         @(negedge clk);
@@ -156,7 +159,8 @@ module costif_model;
             $display("error: draw %0d did not finish", number);
             $fatal(1);
         end
-        $display("draw %0d code %0d f3db_hz %.1f", number, code, filter.cutoff_hz(code));
+        $display("draw %0d code %0d f3db_hz %.1f", number, filter_code,
+                 filter.cutoff_hz(filter_code));
     endtask
 
 endmodule

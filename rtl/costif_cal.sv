@@ -8,7 +8,8 @@ module costif_cal (
     input  logic       start,
     input  logic [7:0] target,
     input  logic       timer_cross,
-    output logic [4:0] code,
+    output logic [4:0] code,          // trial code, to the timer's arrays
+    output logic [4:0] filter_code,   // last finished search's code, to the filter
     output logic       timer_en,
     output logic       discharge,
     output logic       precharge,
@@ -89,21 +90,22 @@ module costif_cal (
     // ------------------------------------------------------------------------
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            start_held <= 1'b0;
-            cross_sync <= 2'b00;
-            cross_last <= 1'b0;
-            busy       <= 1'b0;
-            period     <= 7'd0;
-            trial_bit  <= 3'd4;
-            armed      <= 1'b0;
-            crossed    <= 1'b0;
-            count      <= SLOW;
-            code       <= RESET_CODE;
-            timer_en   <= 1'b0;
-            discharge  <= 1'b0;
-            precharge  <= 1'b0;
-            integrate  <= 1'b0;
-            done       <= 1'b0;
+            start_held  <= 1'b0;
+            cross_sync  <= 2'b00;
+            cross_last  <= 1'b0;
+            busy        <= 1'b0;
+            period      <= 7'd0;
+            trial_bit   <= 3'd4;
+            armed       <= 1'b0;
+            crossed     <= 1'b0;
+            count       <= SLOW;
+            code        <= RESET_CODE;
+            filter_code <= RESET_CODE;
+            timer_en    <= 1'b0;
+            discharge   <= 1'b0;
+            precharge   <= 1'b0;
+            integrate   <= 1'b0;
+            done        <= 1'b0;
         end else begin
             start_held <= start;
             cross_sync <= {cross_sync[0], timer_cross};
@@ -139,6 +141,10 @@ module costif_cal (
                 code      <= code_decided;
                 trial_bit <= last_trial ? 3'd4 : trial_bit - 3'd1;
                 done      <= last_trial;
+                // The filter takes only a finished search's result, so a new
+                // start or a disturbed trial never moves its cut-off.
+                if (last_trial)
+                    filter_code <= code_decided;
             end
         end
     end
