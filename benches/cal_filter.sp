@@ -1,6 +1,6 @@
 Costif calibration bench, filter at each code
 * ============================================================================
-* cal_filter.sp  Filter response at each bank code
+* cal_filter.sp  Filter response at each bank code and mode
 * ============================================================================
 
 .include ../circuits/filter.spice
@@ -19,7 +19,7 @@ vload_ota  ib_ota  0  0.6
 vload_cmp  ib_cmp  0  0.6
 
 * ----------------------------------------------------------------------------
-* Filter in AC at each code, driven from vcm, ADC load
+* Filter in AC at each code and mode, driven from vcm, ADC load
 * ----------------------------------------------------------------------------
 vsignal_p  signal_p  0  dc 0 ac  0.5
 vsignal_n  signal_n  0  dc 0 ac -0.5
@@ -58,30 +58,55 @@ rload    outp  outn  20k
 set wr_singlescale
 set wr_vecnames
 
-* The measurement script picks the final and ideal codes
+* Every code in each mode: 2 MHz (bw 00), 1 MHz (01) and 4 MHz (10). The
+* measurement script picks the final and ideal codes.
 setplot const
 let supply = @vdd[dc]
-let code = 0
-while code lt 32
-  let level0 = supply * (code - 2 * floor(code / 2))
-  let level1 = supply * (floor(code / 2) - 2 * floor(code / 4))
-  let level2 = supply * (floor(code / 4) - 2 * floor(code / 8))
-  let level3 = supply * (floor(code / 8) - 2 * floor(code / 16))
-  let level4 = supply * floor(code / 16)
-  alter vfilter_code0 dc = $&level0
-  alter vfilter_code1 dc = $&level1
-  alter vfilter_code2 dc = $&level2
-  alter vfilter_code3 dc = $&level3
-  alter vfilter_code4 dc = $&level4
-  ac dec 40 10k 20meg
-  let gain_db = db(v(outp) - v(outn))
-  if code lt 10
-    wrdata ac_code0$&code gain_db
-  else
-    wrdata ac_code$&code gain_db
+let mode = 0
+while mode lt 3
+  let bit0 = supply * (mode eq 1)
+  let bit1 = supply * (mode eq 2)
+  alter vbw0 dc = $&bit0
+  alter vbw1 dc = $&bit1
+  let code = 0
+  while code lt 32
+    let level0 = supply * (code - 2 * floor(code / 2))
+    let level1 = supply * (floor(code / 2) - 2 * floor(code / 4))
+    let level2 = supply * (floor(code / 4) - 2 * floor(code / 8))
+    let level3 = supply * (floor(code / 8) - 2 * floor(code / 16))
+    let level4 = supply * floor(code / 16)
+    alter vfilter_code0 dc = $&level0
+    alter vfilter_code1 dc = $&level1
+    alter vfilter_code2 dc = $&level2
+    alter vfilter_code3 dc = $&level3
+    alter vfilter_code4 dc = $&level4
+    ac dec 40 10k 20meg
+    let gain_db = db(v(outp) - v(outn))
+    if mode eq 0
+      if code lt 10
+        wrdata ac_code0$&code gain_db
+      else
+        wrdata ac_code$&code gain_db
+      end
+    end
+    if mode eq 1
+      if code lt 10
+        wrdata ac_mode1_code0$&code gain_db
+      else
+        wrdata ac_mode1_code$&code gain_db
+      end
+    end
+    if mode eq 2
+      if code lt 10
+        wrdata ac_mode4_code0$&code gain_db
+      else
+        wrdata ac_mode4_code$&code gain_db
+      end
+    end
+    setplot const
+    let code = code + 1
   end
-  setplot const
-  let code = code + 1
+  let mode = mode + 1
 end
 .endc
 

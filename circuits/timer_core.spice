@@ -53,11 +53,12 @@ xtapmatch       divider5       taplow         vss            sky130_fd_pr__res_h
 * ----------------------------------------------------------------------------
 * Timer resistors
 * ----------------------------------------------------------------------------
-* 42 filter segments of 10.0 kohm plus a trim of 1.25 um (0.8 kohm) per side,
-* 21.04 Ra in all. The phase-lead resistor lowers the filter's cut-off and not
-* the timer's, so the trim puts the crossing at 78 periods half a unit above
-* the filter's 2.00 MHz capacitance: at tt the search ends on the code nearest
-* 2.00 MHz (design notes, timer trims). The tap end never switches, so the
+* 40 filter segments of 10.0 kohm plus a trim of 25.79 um (8.7 kohm) per
+* side, 20.44 Ra in all. The phase lead, the branch switches and the gain
+* compensation move the filter's cut-off and not the timer's, so the trim
+* puts the crossing at 78 periods half a unit above the filter's 2.00 MHz
+* capacitance: at tt the search ends on the code nearest 2.00 MHz (design
+* notes, timer trims). The tap end never switches, so the
 * resistor's own capacitance stays charged and adds no delay. The
 * virtual-ground end rests on vcm outside integrate, where the two sides'
 * currents cancel.
@@ -101,9 +102,7 @@ xtimerplus37    plus36         plus37         vss            sky130_fd_pr__res_h
 xtimerplus38    plus37         plus38         vss            sky130_fd_pr__res_high_po  w=1.0  l=29.57
 xtimerplus39    plus38         plus39         vss            sky130_fd_pr__res_high_po  w=1.0  l=29.57
 xtimerplus40    plus39         plus40         vss            sky130_fd_pr__res_high_po  w=1.0  l=29.57
-xtimerplus41    plus40         plus41         vss            sky130_fd_pr__res_high_po  w=1.0  l=29.57
-xtimerplus42    plus41         plus42         vss            sky130_fd_pr__res_high_po  w=1.0  l=29.57
-xtrimplus       plus42         feedplus       vss            sky130_fd_pr__res_high_po  w=1.0  l=1.25
+xtrimplus       plus40         feedplus       vss            sky130_fd_pr__res_high_po  w=1.0  l=25.79
 
 xtimerminus01   taplow         minus01        vss            sky130_fd_pr__res_high_po  w=1.0  l=29.57
 xtimerminus02   minus01        minus02        vss            sky130_fd_pr__res_high_po  w=1.0  l=29.57
@@ -145,9 +144,7 @@ xtimerminus37   minus36        minus37        vss            sky130_fd_pr__res_h
 xtimerminus38   minus37        minus38        vss            sky130_fd_pr__res_high_po  w=1.0  l=29.57
 xtimerminus39   minus38        minus39        vss            sky130_fd_pr__res_high_po  w=1.0  l=29.57
 xtimerminus40   minus39        minus40        vss            sky130_fd_pr__res_high_po  w=1.0  l=29.57
-xtimerminus41   minus40        minus41        vss            sky130_fd_pr__res_high_po  w=1.0  l=29.57
-xtimerminus42   minus41        minus42        vss            sky130_fd_pr__res_high_po  w=1.0  l=29.57
-xtrimminus      minus42        feedminus      vss            sky130_fd_pr__res_high_po  w=1.0  l=1.25
+xtrimminus      minus40        feedminus      vss            sky130_fd_pr__res_high_po  w=1.0  l=25.79
 
 * ----------------------------------------------------------------------------
 * Switches

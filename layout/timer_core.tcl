@@ -9,9 +9,9 @@
 load timer_core
 
 # Timer resistor per side: segments of the filter's unit, then the trim
-set segments        42
+set segments        40
 set segment_length  29.57
-set trim_length     1.25
+set trim_length     25.79
 
 array set array_net {
     fixed+   vgp      fixed-   vgn

@@ -48,12 +48,18 @@ def calibration(table, vdd):
     return cycles, final, counts, codes
 
 
-def filter_figures(folder, code):
-    table = read_table(os.path.join(folder, f"ac_code{code:02d}"), ["gain_db"], min_rows=20)
+# Other modes' nominal cut-off, file prefix and figure prefix. The passband
+# runs to 0.75 of the nominal cut-off and the stopband lies at three times it.
+MODES = [(1.00e6, "ac_mode1", "mode1"), (4.00e6, "ac_mode4", "mode4")]
+
+
+def filter_figures(folder, code, prefix="ac", nominal=TARGET_HZ):
+    table = read_table(os.path.join(folder, f"{prefix}_code{code:02d}"), ["gain_db"], min_rows=20)
     freq, gain = table["scale"], table["gain_db"]
-    high, low = response.passband(freq, gain)
-    ripple = response.ripple(freq, gain)
-    return response.cutoff(freq, gain), high, low, ripple, response.attenuation(freq, gain)
+    high, low = response.passband(freq, gain, high=0.75 * nominal)
+    ripple = response.ripple(freq, gain, high=0.75 * nominal)
+    atten = response.attenuation(freq, gain, at=3.0 * nominal)
+    return response.cutoff(freq, gain), high, low, ripple, atten
 
 
 def main():
@@ -68,6 +74,8 @@ def main():
         cutoffs = [filter_figures(folder, code)[0] for code in range(CODES)]
         ideal = min(range(CODES), key=lambda code: abs(cutoffs[code] - TARGET_HZ))
         f3db, high, low, ripple, atten = filter_figures(folder, final)
+        modes = [(nominal, name, filter_figures(folder, final, prefix, nominal))
+                 for nominal, prefix, name in MODES]
     except WaveformError as error:
         fail(error)
 
@@ -88,6 +96,16 @@ def main():
     print(f"f3db_reset_mhz = {cutoffs[RESET_CODE] / 1e6:.4f}")
     print(f"f3db_code0_mhz = {cutoffs[0] / 1e6:.4f}")
     print(f"f3db_code31_mhz = {cutoffs[-1] / 1e6:.4f}")
+
+    # Each mode at the code of the 2 MHz calibration, and its ratio to it
+    for nominal, name, (mode_f3db, mode_high, mode_low, mode_ripple, mode_atten) in modes:
+        ratio = mode_f3db / f3db * TARGET_HZ / nominal
+        print(f"{name}_f3db_mhz = {mode_f3db / 1e6:.4f}")
+        print(f"{name}_ratio_error_pct = {100.0 * (ratio - 1.0):.3f}")
+        print(f"{name}_passband_max_db = {mode_high:.4f}")
+        print(f"{name}_passband_min_db = {mode_low:.4f}")
+        print(f"{name}_ripple_db = {mode_ripple:.4f}")
+        print(f"{name}_atten_3fc_db = {mode_atten:.3f}")
 
 
 if __name__ == "__main__":
