@@ -356,6 +356,48 @@ no figure. The B source was then split into three small sources with internal
 nodes for the limited voltage and for x.
 
 
+4.7 Mode ratio lost to the OTA's bandwidth
+------------------------------------------
+
+With the resistors split into switched branches and nothing else changed,
+the filter bench at code 12 put the 1 MHz mode 2.0 to 2.4 % above half the
+2 MHz cut-off and the 4 MHz mode 3.4 to 4.2 % below twice it, over the three
+corners (run J1), against a budget of 0.5 %. The phase lead does not help
+here. An integrator whose virtual ground carries the conductance G sees its
+OTA's finite loop gain as an extra capacitance G / wt across its bank, and
+only the phase part of that error is taken up by Rc. G scales with the mode
+and wt does not, so the integrator's capacitance grows by about 3.7 % more in
+the 4 MHz mode and 1.8 % less in the 1 MHz mode than in the 2 MHz mode.
+
+Every branch of the loss resistors (and of both resistors into INT2, which
+has no loss resistor) now carries a MIM capacitor from its switched end to
+the integrator's opposite output. It is a negative capacitance of G / wt that
+is switched with its branch, so it follows the mode: two units on each
+one-unit branch and one on the two-unit branch. A first size from wt = 2 pi
+120 MHz took back about two thirds of the error (run J2). Scaling it by 1.62
+over-corrected the slow corner (+0.68 % at 4 MHz, run J3). The capacitor
+takes back G / wt only in proportion to the bank, and the code after
+calibration runs from 6 at ss_1v70_m40c to 24 at ff_1v90_105c, so the landed
+size (1.64 times the first, with the two-unit branch's capacitor at 0.82 of a
+unit to centre the 1 MHz mode) centres the three corners after calibration.
+The ratios are then -0.35 to +0.27 % for 1 MHz and -0.38 to +0.36 % for 4
+MHz (run J7). What remains is the spread of wt and of the code, which a
+fixed capacitor cannot follow.
+
+4.8 Timer trim derived again for the modes
+------------------------------------------
+
+The branch switches (Ron 0.38 % of every branch at ss_1v70_m40c, 0.45 % at
+ff_1v90_105c, run J8) and the gain compensation moved the filter's cut-off
+at a fixed code and not the timer's. With the trim of note 4.5 the search at
+tt ended on code 12 at 2.0561 MHz, against an ideal code of 13 (run J5). The
+filter reaches 2.00 MHz at code 13.14, and the timer's count of 78 fell at
+code 12.5 (77 at code 12, 79 at 13), so the threshold had to move up by 1.14
+codes, 2.9 % of the array at that point. The timer's R fell by that ratio,
+from 422.4 to 410.4 kohm: 40 segments and a 25.79 um trim per side, 20.44 Ra.
+The search then ends on the ideal code at the three corners, 13, 6 and 24,
+at 2.0110, 1.9921 and 1.9780 MHz (run J7).
+
 5. Layout
 =========
 
