@@ -8,7 +8,7 @@ VVP      := vvp -n
 MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all logic logic-bench flow flow-settings test signoff plots model-plots crossing target-sweep thd-floor timer-mismatch layout layout-picture clean
+.PHONY: all logic logic-bench flow flow-settings test signoff plots model-plots crossing target-sweep thd-floor settling timer-mismatch layout layout-picture clean
 
 all: logic
 
@@ -87,6 +87,7 @@ plots:
 	python3 -m measure.plot_response $(RUN) doc/plots/response.png
 	python3 -m measure.plot_calibration $(RUN) doc/plots/calibration.png
 	python3 -m measure.plot_chebyshev $(RUN) $(CROSSING_RUN) doc/plots/chebyshev.png
+	python3 -m measure.plot_modes $(RUN) doc/plots/modes.png
 
 # The yield histogram from a finished yield run, and the target sweep's plot
 YIELD_RUN ?= build/signoff/costif/spec/yield/tt
@@ -107,7 +108,7 @@ target-sweep: logic layout
 # ----------------------------------------------------------------------------
 crossing: logic layout
 	signoff sim benches/crossing.toml cal --samples 0 --out $(BUILD)/crossing -j 4
-	for bench in ota ota_unity comparator bank_pair array_match filter startup timer stability; do \
+	for bench in ota ota_unity comparator bank_pair array_match filter branch startup timer stability; do \
 	  signoff sim benches/crossing.toml $$bench --samples 0 --out $(BUILD)/crossing_$$bench -j 4 || exit 1; \
 	done
 
@@ -116,6 +117,13 @@ crossing: logic layout
 # ----------------------------------------------------------------------------
 thd-floor:
 	signoff sim benches/thd_floor.toml thd_floor --corner ss_1v70_m40c --out $(BUILD)/thd_floor
+
+# ----------------------------------------------------------------------------
+# Settling after a code or mode step, outside CI
+# ----------------------------------------------------------------------------
+settling: layout
+	signoff sim benches/settling.toml settling_code --samples 0 --out $(BUILD)/settling_code -j 3
+	signoff sim benches/settling.toml settling_mode --samples 0 --out $(BUILD)/settling_mode -j 3
 
 # ----------------------------------------------------------------------------
 # Timer core mismatch run, outside CI

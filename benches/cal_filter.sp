@@ -58,18 +58,28 @@ rload    outp  outn  20k
 set wr_singlescale
 set wr_vecnames
 
-* Every code in each mode: 2 MHz (bw 00), 1 MHz (01) and 4 MHz (10). The
-* measurement script picks the final and ideal codes.
+* Every code in the 2 MHz mode (bw 00), for the search's ideal code. The 1 MHz
+* (01) and 4 MHz (10) modes take codes 0 and 31, for the model's fit, and the
+* code of the calibration, which the measurement script passes in the
+* environment variable costif_mode_code (ngspice reads it in lower case). A
+* code of -1 sweeps every code in those modes too.
 setplot const
 let supply = @vdd[dc]
+let mode_code = $costif_mode_code
 let mode = 0
 while mode lt 3
   let bit0 = supply * (mode eq 1)
   let bit1 = supply * (mode eq 2)
   alter vbw0 dc = $&bit0
   alter vbw1 dc = $&bit1
-  let code = 0
-  while code lt 32
+  let step = 0
+  while step lt 32
+    let code = step
+    if mode gt 0
+      if mode_code ge 0
+        let code = 31 * (step eq 1) + mode_code * (step eq 2)
+      end
+    end
     let level0 = supply * (code - 2 * floor(code / 2))
     let level1 = supply * (floor(code / 2) - 2 * floor(code / 4))
     let level2 = supply * (floor(code / 4) - 2 * floor(code / 8))
@@ -104,7 +114,14 @@ while mode lt 3
       end
     end
     setplot const
-    let code = code + 1
+    let step = step + 1
+    if mode gt 0
+      if mode_code ge 0
+        if step gt 2
+          let step = 32
+        end
+      end
+    end
   end
   let mode = mode + 1
 end

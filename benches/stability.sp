@@ -9,43 +9,44 @@ Loop gain of every OTA in its filter and timer loops
 .include ../circuits/comparator.spice
 .include ../circuits/timer_control.spice
 .include ../circuits/timer_core.spice
+.include ../circuits/mode_select.spice
+.include ../circuits/mode_resistor.spice
+.include ../circuits/mode_resistor2.spice
 .param vdd=1.8
 
 * ----------------------------------------------------------------------------
 * Integrators
 * ----------------------------------------------------------------------------
 * Each holds one OTA, its bank pair, the resistors into its virtual grounds and
-* the resistors it drives, with the filter's values and wire loads. Resistors
-* that come from or go to another integrator end on middle, which stands for
-* that integrator's output or virtual ground. The amplifier inputs are ports of
-* their own, so the loop can be broken between them and the virtual grounds.
-* One res_high_po segment is 299.5 ohm of head plus 325.3 ohm/um of body.
+* the resistors it drives, with the filter's mode resistors, sizes and wire
+* loads. Resistors that come from or go to another integrator end on middle,
+* which stands for that integrator's output or virtual ground, and so does the
+* cross port of a resistor that feeds another integrator. The amplifier inputs
+* are ports of their own, so the loop can be broken between them and the
+* virtual grounds. Values are those of the 2 MHz mode.
 
-.subckt integrator1 groundp groundn inp inn outp outn ref ib code0 code1 code2 code3 code4 middle vdd vss
+.subckt integrator1 groundp groundn inp inn outp outn ref ib code0 code1 code2 code3 code4 middle
++                   en1 en2 en4 vdd vss
 xamplifier  inp      inn      outp     outn   ref  ib  vdd  vdd  vss  ota
 xbanks      groundp  groundn  outn     outp   code0  code1  code2  code3  code4  vdd  vss  bank_pair
 
 * Input, 9.9 kohm and the 100 ohm source
 rsourcep    middle   sourcep  100
 rsourcen    middle   sourcen  100
-xinputp     sourcep  groundp  vss  sky130_fd_pr__res_high_po  w=1.0  l=29.26
-xinputn     sourcen  groundn  vss  sky130_fd_pr__res_high_po  w=1.0  l=29.26
+xinputp     sourcep  groundp           en1  en2  en4  vss  mode_resistor   l=29.26  wf=8.29
+xinputn     sourcen  groundn           en1  en2  en4  vss  mode_resistor   l=29.26  wf=8.29
 
 * From INT2, 11.2 kohm
-xbackp      middle   groundp  vss  sky130_fd_pr__res_high_po  w=1.0  l=33.26
-xbackn      middle   groundn  vss  sky130_fd_pr__res_high_po  w=1.0  l=33.26
+xbackp      middle   groundp           en1  en2  en4  vss  mode_resistor   l=33.26  wf=7.33
+xbackn      middle   groundn           en1  en2  en4  vss  mode_resistor   l=33.26  wf=7.33
 
-* Loss, 20.0 kohm in two segments
-xlosspa     outn     lossp    vss  sky130_fd_pr__res_high_po  w=1.0  l=29.57
-xlosspb     lossp    groundp  vss  sky130_fd_pr__res_high_po  w=1.0  l=29.57
-xlossna     outp     lossn    vss  sky130_fd_pr__res_high_po  w=1.0  l=29.57
-xlossnb     lossn    groundn  vss  sky130_fd_pr__res_high_po  w=1.0  l=29.57
+* Loss, 20.0 kohm
+xlossp      outn     groundp  outp     en1  en2  en4  vss  mode_resistor2  l=29.57  wf=4.10  cs=11.00  cc=9.96
+xlossn      outp     groundn  outn     en1  en2  en4  vss  mode_resistor2  l=29.57  wf=4.10  cs=11.00  cc=9.96
 
-* Into INT2, 24.5 kohm in two segments
-xforepa     outp     forep    vss  sky130_fd_pr__res_high_po  w=1.0  l=36.49
-xforepb     forep    middle   vss  sky130_fd_pr__res_high_po  w=1.0  l=36.49
-xforena     outn     foren    vss  sky130_fd_pr__res_high_po  w=1.0  l=36.49
-xforenb     foren    middle   vss  sky130_fd_pr__res_high_po  w=1.0  l=36.49
+* Into INT2, 24.5 kohm
+xforep      outp     middle   middle   en1  en2  en4  vss  mode_resistor2  l=36.49  wf=3.35  cs=4.35   cc=3.94
+xforen      outn     middle   middle   en1  en2  en4  vss  mode_resistor2  l=36.49  wf=3.35  cs=4.35   cc=3.94
 
 cwiregroundp groundp vss  15f
 cwiregroundn groundn vss  15f
@@ -53,25 +54,22 @@ cwireoutp   outp     vss  30f
 cwireoutn   outn     vss  30f
 .ends integrator1
 
-.subckt integrator2 groundp groundn inp inn outp outn ref ib code0 code1 code2 code3 code4 middle vdd vss
+.subckt integrator2 groundp groundn inp inn outp outn ref ib code0 code1 code2 code3 code4 middle
++                   en1 en2 en4 vdd vss
 xamplifier  inp      inn      outp     outn   ref  ib  vdd  vdd  vss  ota
 xbanks      groundp  groundn  outn     outp   code0  code1  code2  code3  code4  vdd  vss  bank_pair
 
-* From INT1 and from INT3, 24.5 kohm each in two segments
-xfirstpa    middle   firstp   vss  sky130_fd_pr__res_high_po  w=1.0  l=36.49
-xfirstpb    firstp   groundp  vss  sky130_fd_pr__res_high_po  w=1.0  l=36.49
-xfirstna    middle   firstn   vss  sky130_fd_pr__res_high_po  w=1.0  l=36.49
-xfirstnb    firstn   groundn  vss  sky130_fd_pr__res_high_po  w=1.0  l=36.49
-xthirdpa    middle   thirdp   vss  sky130_fd_pr__res_high_po  w=1.0  l=36.49
-xthirdpb    thirdp   groundp  vss  sky130_fd_pr__res_high_po  w=1.0  l=36.49
-xthirdna    middle   thirdn   vss  sky130_fd_pr__res_high_po  w=1.0  l=36.49
-xthirdnb    thirdn   groundn  vss  sky130_fd_pr__res_high_po  w=1.0  l=36.49
+* From INT1 and from INT3, 24.5 kohm each
+xfirstp     middle   groundp  outp     en1  en2  en4  vss  mode_resistor2  l=36.49  wf=3.35  cs=4.35   cc=3.94
+xfirstn     middle   groundn  outn     en1  en2  en4  vss  mode_resistor2  l=36.49  wf=3.35  cs=4.35   cc=3.94
+xthirdp     middle   groundp  outp     en1  en2  en4  vss  mode_resistor2  l=36.49  wf=3.35  cs=4.35   cc=3.94
+xthirdn     middle   groundn  outn     en1  en2  en4  vss  mode_resistor2  l=36.49  wf=3.35  cs=4.35   cc=3.94
 
 * Into INT1 and into INT3, 11.2 kohm each
-xtofirstp   outp     middle   vss  sky130_fd_pr__res_high_po  w=1.0  l=33.26
-xtofirstn   outn     middle   vss  sky130_fd_pr__res_high_po  w=1.0  l=33.26
-xtothirdp   outp     middle   vss  sky130_fd_pr__res_high_po  w=1.0  l=33.26
-xtothirdn   outn     middle   vss  sky130_fd_pr__res_high_po  w=1.0  l=33.26
+xtofirstp   outp     middle            en1  en2  en4  vss  mode_resistor   l=33.26  wf=7.33
+xtofirstn   outn     middle            en1  en2  en4  vss  mode_resistor   l=33.26  wf=7.33
+xtothirdp   outp     middle            en1  en2  en4  vss  mode_resistor   l=33.26  wf=7.33
+xtothirdn   outn     middle            en1  en2  en4  vss  mode_resistor   l=33.26  wf=7.33
 
 cwiregroundp groundp vss  15f
 cwiregroundn groundn vss  15f
@@ -79,25 +77,22 @@ cwireoutp   outp     vss  30f
 cwireoutn   outn     vss  30f
 .ends integrator2
 
-.subckt integrator3 groundp groundn inp inn outp outn ref ib code0 code1 code2 code3 code4 middle vdd vss
+.subckt integrator3 groundp groundn inp inn outp outn ref ib code0 code1 code2 code3 code4 middle
++                   en1 en2 en4 vdd vss
 xamplifier  inp      inn      outp     outn   ref  ib  vdd  vdd  vss  ota
 xbanks      groundp  groundn  outn     outp   code0  code1  code2  code3  code4  vdd  vss  bank_pair
 
 * From INT2, 11.2 kohm
-xbackp      middle   groundp  vss  sky130_fd_pr__res_high_po  w=1.0  l=33.26
-xbackn      middle   groundn  vss  sky130_fd_pr__res_high_po  w=1.0  l=33.26
+xsecondp    middle   groundp           en1  en2  en4  vss  mode_resistor   l=33.26  wf=7.33
+xsecondn    middle   groundn           en1  en2  en4  vss  mode_resistor   l=33.26  wf=7.33
 
-* Loss, 20.0 kohm in two segments
-xlosspa     outn     lossp    vss  sky130_fd_pr__res_high_po  w=1.0  l=29.57
-xlosspb     lossp    groundp  vss  sky130_fd_pr__res_high_po  w=1.0  l=29.57
-xlossna     outp     lossn    vss  sky130_fd_pr__res_high_po  w=1.0  l=29.57
-xlossnb     lossn    groundn  vss  sky130_fd_pr__res_high_po  w=1.0  l=29.57
+* Loss, 20.0 kohm
+xlossp      outn     groundp  outp     en1  en2  en4  vss  mode_resistor2  l=29.57  wf=4.10  cs=8.31   cc=7.53
+xlossn      outp     groundn  outn     en1  en2  en4  vss  mode_resistor2  l=29.57  wf=4.10  cs=8.31   cc=7.53
 
-* Into INT2, 24.5 kohm in two segments
-xbackpa     outn     backp    vss  sky130_fd_pr__res_high_po  w=1.0  l=36.49
-xbackpb     backp    middle   vss  sky130_fd_pr__res_high_po  w=1.0  l=36.49
-xbackna     outp     backn    vss  sky130_fd_pr__res_high_po  w=1.0  l=36.49
-xbacknb     backn    middle   vss  sky130_fd_pr__res_high_po  w=1.0  l=36.49
+* Into INT2, 24.5 kohm
+xbackp      outn     middle   middle   en1  en2  en4  vss  mode_resistor2  l=36.49  wf=3.35  cs=4.35   cc=3.94
+xbackn      outp     middle   middle   en1  en2  en4  vss  mode_resistor2  l=36.49  wf=3.35  cs=4.35   cc=3.94
 
 * ADC sampler and its driver
 cadcp       outp     vss      2p
@@ -157,6 +152,11 @@ xsecond     ibias2   vdd      ib6  vdd  vdd  vdd  vdd  vcm2  vdd  vss  bias
 rhigh       high     vdd      100
 rlow        low      vss      100
 
+* Bandwidth pins, 2 MHz mode, and one decoder for every integrator
+vbw0        bw0      vss      0
+vbw1        bw1      vss      0
+xmode       bw0      bw1      en1  en2  en4  vdd  vss  mode_select
+
 * One bias cell for each timer, through its switched timer outputs
 itimer1     vdd      timerbias1  10u
 itimer2     vdd      timerbias2  10u
@@ -185,12 +185,12 @@ edriver     middle   0        quiet  0  1
 * test voltage; a current source into the amplifier input carries the test
 * current. The reference source feeds the common-mode test.
 
-xint1_c0    int1_c0_gp  int1_c0_gn  int1_c0_ip  int1_c0_in  int1_c0_op  int1_c0_on  int1_c0_ref  ib1  low   low   low   low   low   middle  vdd  vss  integrator1
-xint1_c31   int1_c31_gp int1_c31_gn int1_c31_ip int1_c31_in int1_c31_op int1_c31_on int1_c31_ref ib2  high  high  high  high  high  middle  vdd  vss  integrator1
-xint2_c0    int2_c0_gp  int2_c0_gn  int2_c0_ip  int2_c0_in  int2_c0_op  int2_c0_on  int2_c0_ref  ib3  low   low   low   low   low   middle  vdd  vss  integrator2
-xint2_c31   int2_c31_gp int2_c31_gn int2_c31_ip int2_c31_in int2_c31_op int2_c31_on int2_c31_ref ib4  high  high  high  high  high  middle  vdd  vss  integrator2
-xint3_c0    int3_c0_gp  int3_c0_gn  int3_c0_ip  int3_c0_in  int3_c0_op  int3_c0_on  int3_c0_ref  ib5  low   low   low   low   low   middle  vdd  vss  integrator3
-xint3_c31   int3_c31_gp int3_c31_gn int3_c31_ip int3_c31_in int3_c31_op int3_c31_on int3_c31_ref ib6  high  high  high  high  high  middle  vdd  vss  integrator3
+xint1_c0    int1_c0_gp  int1_c0_gn  int1_c0_ip  int1_c0_in  int1_c0_op  int1_c0_on  int1_c0_ref  ib1  low   low   low   low   low   middle  en1  en2  en4  vdd  vss  integrator1
+xint1_c31   int1_c31_gp int1_c31_gn int1_c31_ip int1_c31_in int1_c31_op int1_c31_on int1_c31_ref ib2  high  high  high  high  high  middle  en1  en2  en4  vdd  vss  integrator1
+xint2_c0    int2_c0_gp  int2_c0_gn  int2_c0_ip  int2_c0_in  int2_c0_op  int2_c0_on  int2_c0_ref  ib3  low   low   low   low   low   middle  en1  en2  en4  vdd  vss  integrator2
+xint2_c31   int2_c31_gp int2_c31_gn int2_c31_ip int2_c31_in int2_c31_op int2_c31_on int2_c31_ref ib4  high  high  high  high  high  middle  en1  en2  en4  vdd  vss  integrator2
+xint3_c0    int3_c0_gp  int3_c0_gn  int3_c0_ip  int3_c0_in  int3_c0_op  int3_c0_on  int3_c0_ref  ib5  low   low   low   low   low   middle  en1  en2  en4  vdd  vss  integrator3
+xint3_c31   int3_c31_gp int3_c31_gn int3_c31_ip int3_c31_in int3_c31_op int3_c31_on int3_c31_ref ib6  high  high  high  high  high  middle  en1  en2  en4  vdd  vss  integrator3
 
 * Timer held in each phase by its phase pins (en, discharge, precharge,
 * integrate), at codes 0 and 31
@@ -291,42 +291,64 @@ vref_integrate_c31      vcm               integrate_c31_ref dc 0  ac 0
 
 .control
 set num_threads=1
-set cases = ( int1_c0 int1_c31 int2_c0 int2_c31 int3_c0 int3_c31 discharge_c0 discharge_c31 precharge_c0 precharge_c31 integrate_c0 integrate_c31 )
+set filtercases = ( int1_c0 int1_c31 int2_c0 int2_c31 int3_c0 int3_c31 )
+set timercases = ( discharge_c0 discharge_c31 precharge_c0 precharge_c31 integrate_c0 integrate_c31 )
+set cases = ( $filtercases $timercases )
 op
+let supply = v(vdd)
+set high_level = $&supply
+set start = 1k
+
+* ----------------------------------------------------------------------------
+* Modes
+* ----------------------------------------------------------------------------
+* Every case in the 2 MHz mode, then the filter's cases again in the 4 MHz
+* mode, where the resistors are halved. The timer does not see the mode.
+* Every filter loop is still far above 0 dB at 100 kHz, so the second
+* sweeps start there.
+foreach mode 2 4
+  if $mode eq 4
+    foreach c $cases
+      alter vref_{$c} acmag=0
+    end
+    alter vbw1 dc = $high_level
+    set cases = ( $filtercases )
+    set start = 100k
+  end
 
 * ----------------------------------------------------------------------------
 * Differential loop, Tian's method
 * ----------------------------------------------------------------------------
 * Voltage test: Tv = -(return)/(forward) voltage, differential
-foreach c $cases
-  alter vbreak_{$c}_p acmag=0.5
-  alter vbreak_{$c}_n acmag=-0.5
-end
-ac dec 40 1k 2g
-foreach c $cases
-  let tv_{$c} = -(v({$c}_gp) - v({$c}_gn))/(v({$c}_ip) - v({$c}_in))
-end
-set voltagerun = $curplot
-foreach c $cases
-  alter vbreak_{$c}_p acmag=0
-  alter vbreak_{$c}_n acmag=0
-  alter iinject_{$c}_p acmag=0.5
-  alter iinject_{$c}_n acmag=-0.5
-end
+  foreach c $cases
+    alter vbreak_{$c}_p acmag=0.5
+    alter vbreak_{$c}_n acmag=-0.5
+  end
+  ac dec 40 $start 2g
+  foreach c $cases
+    let tv_{$c} = -(v({$c}_gp) - v({$c}_gn))/(v({$c}_ip) - v({$c}_in))
+  end
+  set voltagerun = $curplot
+  foreach c $cases
+    alter vbreak_{$c}_p acmag=0
+    alter vbreak_{$c}_n acmag=0
+    alter iinject_{$c}_p acmag=0.5
+    alter iinject_{$c}_n acmag=-0.5
+  end
 
 * Current test: Ti = returned over forward current, differential. A break
 * source's current flows from the return side into the amplifier input, so
 * the current returned to the core or bank side is its negative.
-ac dec 40 1k 2g
-set currentrun = $curplot
-foreach c $cases
-  let returned = i(vbreak_{$c}_n) - i(vbreak_{$c}_p)
-  let ti_{$c} = returned/(1 - returned)
-  let tv_{$c} = {$voltagerun}.tv_{$c}
-  let t_{$c} = (tv_{$c}*ti_{$c} - 1)/(tv_{$c} + ti_{$c} + 2)
-  let dmdb_{$c} = db(t_{$c})
-  let dmdeg_{$c} = 180/pi*cph(t_{$c})
-end
+  ac dec 40 $start 2g
+  set currentrun = $curplot
+  foreach c $cases
+    let returned = i(vbreak_{$c}_n) - i(vbreak_{$c}_p)
+    let ti_{$c} = returned/(1 - returned)
+    let tv_{$c} = {$voltagerun}.tv_{$c}
+    let t_{$c} = (tv_{$c}*ti_{$c} - 1)/(tv_{$c} + ti_{$c} + 2)
+    let dmdb_{$c} = db(t_{$c})
+    let dmdeg_{$c} = 180/pi*cph(t_{$c})
+  end
 
 * ----------------------------------------------------------------------------
 * Common-mode loop
@@ -335,58 +357,91 @@ end
 * series with it. Its return ratio is read at the error amplifier instead, whose
 * two inputs are symmetric: with the test signal on the reference input alone,
 * T = sense/(reference - sense).
-foreach c $cases
-  alter iinject_{$c}_p acmag=0
-  alter iinject_{$c}_n acmag=0
-  alter vref_{$c} acmag=1
-end
-ac dec 40 1k 2g
-foreach c $cases
-  let tc_{$c} = v(x{$c}.xamplifier.sense)/(v({$c}_ref) - v(x{$c}.xamplifier.sense))
-  let cmdb_{$c} = db(tc_{$c})
-  let cmdeg_{$c} = 180/pi*cph(tc_{$c})
-  let dmdb_{$c} = {$currentrun}.dmdb_{$c}
-  let dmdeg_{$c} = {$currentrun}.dmdeg_{$c}
-end
+  foreach c $cases
+    alter iinject_{$c}_p acmag=0
+    alter iinject_{$c}_n acmag=0
+    alter vref_{$c} acmag=1
+  end
+  ac dec 40 $start 2g
+  foreach c $cases
+    let tc_{$c} = v(x{$c}.xamplifier.sense)/(v({$c}_ref) - v(x{$c}.xamplifier.sense))
+    let cmdb_{$c} = db(tc_{$c})
+    let cmdeg_{$c} = 180/pi*cph(tc_{$c})
+    let dmdb_{$c} = {$currentrun}.dmdb_{$c}
+    let dmdeg_{$c} = {$currentrun}.dmdeg_{$c}
+  end
 
 * ----------------------------------------------------------------------------
 * Phase margins
 * ----------------------------------------------------------------------------
-* Each case's measures carry its own names and are never set beforehand. A
-* crossing or phase that is not found leaves its name undefined, and the
-* next let stops with an ngspice error instead of reusing another case's value.
-* A case counts as measured only when both its margins exist, and the worst
-* is printed only when every case counts. The phase runs on from the sweep's
-* first point, so it can read a whole turn away at the crossover (about
-* 260 deg for the common-mode loop in integrate, where the other cases read
-* -100 deg). Each margin is therefore taken into -180 to 180 deg.
-let dm_worst = 1000
-let cm_worst = 1000
-let expected = 0
-let measured = 0
-foreach c $cases
-  let expected = expected + 1
-  meas ac dm_hz_{$c} when dmdb_{$c}=0 fall=1
-  meas ac dm_deg_{$c} find dmdeg_{$c} at=dm_hz_{$c}
-  meas ac cm_hz_{$c} when cmdb_{$c}=0 fall=1
-  meas ac cm_deg_{$c} find cmdeg_{$c} at=cm_hz_{$c}
-  let dm_pm_{$c} = 180 + dm_deg_{$c} - 360*floor((360 + dm_deg_{$c})/360)
-  let cm_pm_{$c} = 180 + cm_deg_{$c} - 360*floor((360 + cm_deg_{$c})/360)
-  let dm_fc_mhz_{$c} = dm_hz_{$c}/1e6
-  let cm_fc_mhz_{$c} = cm_hz_{$c}/1e6
-  print dm_pm_{$c} dm_fc_mhz_{$c} cm_pm_{$c} cm_fc_mhz_{$c}
-  if dm_pm_$c lt dm_worst
-    let dm_worst = dm_pm_{$c}
+* Each case's measures carry its own names, with the mode in them, and are
+* never set beforehand. A crossing or phase that is not found leaves its name
+* undefined, and the next let stops with an ngspice error instead of reusing
+* another case's or mode's value. A case counts as measured only when both
+* its margins exist, and the worst is printed only when every case counts.
+* The phase runs on from the sweep's first point, so it can read a whole turn
+* away at the crossover (about 260 deg for the common-mode loop in integrate,
+* where the other cases read -100 deg). Each margin is therefore taken into
+* -180 to 180 deg.
+  if $mode eq 2
+    let dm_worst = 1000
+    let cm_worst = 1000
+    let expected = 0
+    let measured = 0
+    foreach c $cases
+      let expected = expected + 1
+      meas ac dm_hz_{$c} when dmdb_{$c}=0 fall=1
+      meas ac dm_deg_{$c} find dmdeg_{$c} at=dm_hz_{$c}
+      meas ac cm_hz_{$c} when cmdb_{$c}=0 fall=1
+      meas ac cm_deg_{$c} find cmdeg_{$c} at=cm_hz_{$c}
+      let dm_pm_{$c} = 180 + dm_deg_{$c} - 360*floor((360 + dm_deg_{$c})/360)
+      let cm_pm_{$c} = 180 + cm_deg_{$c} - 360*floor((360 + cm_deg_{$c})/360)
+      let dm_fc_mhz_{$c} = dm_hz_{$c}/1e6
+      let cm_fc_mhz_{$c} = cm_hz_{$c}/1e6
+      print dm_pm_{$c} dm_fc_mhz_{$c} cm_pm_{$c} cm_fc_mhz_{$c}
+      if dm_pm_$c lt dm_worst
+        let dm_worst = dm_pm_{$c}
+      end
+      if cm_pm_$c lt cm_worst
+        let cm_worst = cm_pm_{$c}
+      end
+      let measured = measured + 1 + 0*dm_pm_{$c} + 0*cm_pm_{$c}
+    end
+    if measured eq expected
+      let dm_pm_deg = dm_worst
+      let cm_pm_deg = cm_worst
+      print dm_pm_deg cm_pm_deg
+    end
+  else
+    let mode4_dm_worst = 1000
+    let mode4_cm_worst = 1000
+    let mode4_expected = 0
+    let mode4_measured = 0
+    foreach c $cases
+      let mode4_expected = mode4_expected + 1
+      meas ac mode4_dm_hz_{$c} when dmdb_{$c}=0 fall=1
+      meas ac mode4_dm_deg_{$c} find dmdeg_{$c} at=mode4_dm_hz_{$c}
+      meas ac mode4_cm_hz_{$c} when cmdb_{$c}=0 fall=1
+      meas ac mode4_cm_deg_{$c} find cmdeg_{$c} at=mode4_cm_hz_{$c}
+      let mode4_dm_pm_{$c} = 180 + mode4_dm_deg_{$c} - 360*floor((360 + mode4_dm_deg_{$c})/360)
+      let mode4_cm_pm_{$c} = 180 + mode4_cm_deg_{$c} - 360*floor((360 + mode4_cm_deg_{$c})/360)
+      let mode4_dm_fc_mhz_{$c} = mode4_dm_hz_{$c}/1e6
+      let mode4_cm_fc_mhz_{$c} = mode4_cm_hz_{$c}/1e6
+      print mode4_dm_pm_{$c} mode4_dm_fc_mhz_{$c} mode4_cm_pm_{$c} mode4_cm_fc_mhz_{$c}
+      if mode4_dm_pm_$c lt mode4_dm_worst
+        let mode4_dm_worst = mode4_dm_pm_{$c}
+      end
+      if mode4_cm_pm_$c lt mode4_cm_worst
+        let mode4_cm_worst = mode4_cm_pm_{$c}
+      end
+      let mode4_measured = mode4_measured + 1 + 0*mode4_dm_pm_{$c} + 0*mode4_cm_pm_{$c}
+    end
+    if mode4_measured eq mode4_expected
+      let mode4_dm_pm_deg = mode4_dm_worst
+      let mode4_cm_pm_deg = mode4_cm_worst
+      print mode4_dm_pm_deg mode4_cm_pm_deg
+    end
   end
-  if cm_pm_$c lt cm_worst
-    let cm_worst = cm_pm_{$c}
-  end
-  let measured = measured + 1 + 0*dm_pm_{$c} + 0*cm_pm_{$c}
-end
-if measured eq expected
-  let dm_pm_deg = dm_worst
-  let cm_pm_deg = cm_worst
-  print dm_pm_deg cm_pm_deg
 end
 .endc
 

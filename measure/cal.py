@@ -62,14 +62,23 @@ def filter_figures(folder, code, prefix="ac", nominal=TARGET_HZ):
     return response.cutoff(freq, gain), high, low, ripple, atten
 
 
+def run_filter(folder, mode_code):
+    """Every code in the 2 MHz mode, and codes 0, 31 and mode_code in the others.
+
+    A mode_code of -1 sweeps every code in every mode.
+    """
+    os.environ["costif_mode_code"] = str(mode_code)
+    bench.run(os.path.join(bench.ROOT, "benches", "cal_filter.sp"), folder, "cal_filter")
+
+
 def main():
     try:
         folder = run_folder()
         vdd = env_float("SIGNOFF_VDD")
         bench.run(os.path.join(bench.ROOT, "benches", "cal_timer.sp"), folder, "cal_timer")
-        bench.run(os.path.join(bench.ROOT, "benches", "cal_filter.sp"), folder, "cal_filter")
         table = read_table(os.path.join(folder, "cal_tran.txt"), TRAN_COLUMNS, min_rows=100)
         cycles, final, counts, codes = calibration(table, vdd)
+        run_filter(folder, final)
 
         cutoffs = [filter_figures(folder, code)[0] for code in range(CODES)]
         ideal = min(range(CODES), key=lambda code: abs(cutoffs[code] - TARGET_HZ))
