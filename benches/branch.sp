@@ -16,10 +16,10 @@ vend        end     vg     10m
 * ----------------------------------------------------------------------------
 * One resistor of each kind, with the filter's sizes
 * ----------------------------------------------------------------------------
-xinput      end  vg        vdd  vdd  vdd  vss  mode_resistor   l=29.26  wf=8.29
-xback       end  vg        vdd  vdd  vdd  vss  mode_resistor   l=33.26  wf=7.33
-xloss       end  vg  vcross  vdd  vdd  vdd  vss  mode_resistor2  l=29.57  wf=4.10  cs=11.00  cc=9.96
-xfore       end  vg  vcross  vdd  vdd  vdd  vss  mode_resistor2  l=36.49  wf=3.35  cs=4.35   cc=3.94
+xinput      end  vg        vdd  vdd  vdd  vss  mode_resistor   l=29.26  wf=11.27
+xback       end  vg        vdd  vdd  vdd  vss  mode_resistor   l=33.26  wf=9.97
+xloss       end  vg  vcross  vdd  vdd  vdd  vss  mode_resistor2  l=29.57  wf=5.58  cs=11.00  cc=9.96
+xfore       end  vg  vcross  vdd  vdd  vdd  vss  mode_resistor2  l=36.49  wf=4.56  cs=4.35   cc=3.94
 vcross      vcross  vss    {vdd/3}
 
 .control

@@ -33,20 +33,20 @@ xbanks      groundp  groundn  outn     outp   code0  code1  code2  code3  code4 
 * Input, 9.9 kohm and the 100 ohm source
 rsourcep    middle   sourcep  100
 rsourcen    middle   sourcen  100
-xinputp     sourcep  groundp           en1  en2  en4  vss  mode_resistor   l=29.26  wf=8.29
-xinputn     sourcen  groundn           en1  en2  en4  vss  mode_resistor   l=29.26  wf=8.29
+xinputp     sourcep  groundp           en1  en2  en4  vss  mode_resistor   l=29.26  wf=11.27
+xinputn     sourcen  groundn           en1  en2  en4  vss  mode_resistor   l=29.26  wf=11.27
 
 * From INT2, 11.2 kohm
-xbackp      middle   groundp           en1  en2  en4  vss  mode_resistor   l=33.26  wf=7.33
-xbackn      middle   groundn           en1  en2  en4  vss  mode_resistor   l=33.26  wf=7.33
+xbackp      middle   groundp           en1  en2  en4  vss  mode_resistor   l=33.26  wf=9.97
+xbackn      middle   groundn           en1  en2  en4  vss  mode_resistor   l=33.26  wf=9.97
 
 * Loss, 20.0 kohm
-xlossp      outn     groundp  outp     en1  en2  en4  vss  mode_resistor2  l=29.57  wf=4.10  cs=11.00  cc=9.96
-xlossn      outp     groundn  outn     en1  en2  en4  vss  mode_resistor2  l=29.57  wf=4.10  cs=11.00  cc=9.96
+xlossp      outn     groundp  outp     en1  en2  en4  vss  mode_resistor2  l=29.57  wf=5.58  cs=11.00  cc=9.96
+xlossn      outp     groundn  outn     en1  en2  en4  vss  mode_resistor2  l=29.57  wf=5.58  cs=11.00  cc=9.96
 
 * Into INT2, 24.5 kohm
-xforep      outp     middle   middle   en1  en2  en4  vss  mode_resistor2  l=36.49  wf=3.35  cs=4.35   cc=3.94
-xforen      outn     middle   middle   en1  en2  en4  vss  mode_resistor2  l=36.49  wf=3.35  cs=4.35   cc=3.94
+xforep      outp     middle   middle   en1  en2  en4  vss  mode_resistor2  l=36.49  wf=4.56  cs=4.35   cc=3.94
+xforen      outn     middle   middle   en1  en2  en4  vss  mode_resistor2  l=36.49  wf=4.56  cs=4.35   cc=3.94
 
 cwiregroundp groundp vss  15f
 cwiregroundn groundn vss  15f
@@ -60,16 +60,16 @@ xamplifier  inp      inn      outp     outn   ref  ib  vdd  vdd  vss  ota
 xbanks      groundp  groundn  outn     outp   code0  code1  code2  code3  code4  vdd  vss  bank_pair
 
 * From INT1 and from INT3, 24.5 kohm each
-xfirstp     middle   groundp  outp     en1  en2  en4  vss  mode_resistor2  l=36.49  wf=3.35  cs=4.35   cc=3.94
-xfirstn     middle   groundn  outn     en1  en2  en4  vss  mode_resistor2  l=36.49  wf=3.35  cs=4.35   cc=3.94
-xthirdp     middle   groundp  outp     en1  en2  en4  vss  mode_resistor2  l=36.49  wf=3.35  cs=4.35   cc=3.94
-xthirdn     middle   groundn  outn     en1  en2  en4  vss  mode_resistor2  l=36.49  wf=3.35  cs=4.35   cc=3.94
+xfirstp     middle   groundp  outp     en1  en2  en4  vss  mode_resistor2  l=36.49  wf=4.56  cs=4.35   cc=3.94
+xfirstn     middle   groundn  outn     en1  en2  en4  vss  mode_resistor2  l=36.49  wf=4.56  cs=4.35   cc=3.94
+xthirdp     middle   groundp  outp     en1  en2  en4  vss  mode_resistor2  l=36.49  wf=4.56  cs=4.35   cc=3.94
+xthirdn     middle   groundn  outn     en1  en2  en4  vss  mode_resistor2  l=36.49  wf=4.56  cs=4.35   cc=3.94
 
 * Into INT1 and into INT3, 11.2 kohm each
-xtofirstp   outp     middle            en1  en2  en4  vss  mode_resistor   l=33.26  wf=7.33
-xtofirstn   outn     middle            en1  en2  en4  vss  mode_resistor   l=33.26  wf=7.33
-xtothirdp   outp     middle            en1  en2  en4  vss  mode_resistor   l=33.26  wf=7.33
-xtothirdn   outn     middle            en1  en2  en4  vss  mode_resistor   l=33.26  wf=7.33
+xtofirstp   outp     middle            en1  en2  en4  vss  mode_resistor   l=33.26  wf=9.97
+xtofirstn   outn     middle            en1  en2  en4  vss  mode_resistor   l=33.26  wf=9.97
+xtothirdp   outp     middle            en1  en2  en4  vss  mode_resistor   l=33.26  wf=9.97
+xtothirdn   outn     middle            en1  en2  en4  vss  mode_resistor   l=33.26  wf=9.97
 
 cwiregroundp groundp vss  15f
 cwiregroundn groundn vss  15f
@@ -83,16 +83,16 @@ xamplifier  inp      inn      outp     outn   ref  ib  vdd  vdd  vss  ota
 xbanks      groundp  groundn  outn     outp   code0  code1  code2  code3  code4  vdd  vss  bank_pair
 
 * From INT2, 11.2 kohm
-xsecondp    middle   groundp           en1  en2  en4  vss  mode_resistor   l=33.26  wf=7.33
-xsecondn    middle   groundn           en1  en2  en4  vss  mode_resistor   l=33.26  wf=7.33
+xsecondp    middle   groundp           en1  en2  en4  vss  mode_resistor   l=33.26  wf=9.97
+xsecondn    middle   groundn           en1  en2  en4  vss  mode_resistor   l=33.26  wf=9.97
 
 * Loss, 20.0 kohm
-xlossp      outn     groundp  outp     en1  en2  en4  vss  mode_resistor2  l=29.57  wf=4.10  cs=8.31   cc=7.53
-xlossn      outp     groundn  outn     en1  en2  en4  vss  mode_resistor2  l=29.57  wf=4.10  cs=8.31   cc=7.53
+xlossp      outn     groundp  outp     en1  en2  en4  vss  mode_resistor2  l=29.57  wf=5.58  cs=8.31   cc=7.53
+xlossn      outp     groundn  outn     en1  en2  en4  vss  mode_resistor2  l=29.57  wf=5.58  cs=8.31   cc=7.53
 
 * Into INT2, 24.5 kohm
-xbackp      outn     middle   middle   en1  en2  en4  vss  mode_resistor2  l=36.49  wf=3.35  cs=4.35   cc=3.94
-xbackn      outp     middle   middle   en1  en2  en4  vss  mode_resistor2  l=36.49  wf=3.35  cs=4.35   cc=3.94
+xbackp      outn     middle   middle   en1  en2  en4  vss  mode_resistor2  l=36.49  wf=4.56  cs=4.35   cc=3.94
+xbackn      outp     middle   middle   en1  en2  en4  vss  mode_resistor2  l=36.49  wf=4.56  cs=4.35   cc=3.94
 
 * ADC sampler and its driver
 cadcp       outp     vss      2p

@@ -39,32 +39,32 @@ xmode       bw0  bw1  en1  en2  en4  vdd  vss  mode_select
 * corners after calibration (design notes, mode ratio).
 
 * input, +Vin
-xinputp     inp    inp1          en1  en2  en4  vss  mode_resistor   l=29.26  wf=8.29                      $ 9.9 kohm, 10.0 with the source
-xinputn     inn    inn1          en1  en2  en4  vss  mode_resistor   l=29.26  wf=8.29
+xinputp     inp    inp1          en1  en2  en4  vss  mode_resistor   l=29.26  wf=11.27                      $ 9.9 kohm, 10.0 with the source
+xinputn     inn    inn1          en1  en2  en4  vss  mode_resistor   l=29.26  wf=11.27
 
 * INT1 loss, -V1
-xloss1p     out1n  inp1   out1p  en1  en2  en4  vss  mode_resistor2  l=29.57  wf=4.10  cs=11.00  cc=9.96   $ Ra = 20.0 kohm, g1/wp with 7.42 pF
-xloss1n     out1p  inn1   out1n  en1  en2  en4  vss  mode_resistor2  l=29.57  wf=4.10  cs=11.00  cc=9.96
+xloss1p     out1n  inp1   out1p  en1  en2  en4  vss  mode_resistor2  l=29.57  wf=5.58   cs=11.00  cc=9.96   $ Ra = 20.0 kohm, g1/wp with 7.42 pF
+xloss1n     out1p  inn1   out1n  en1  en2  en4  vss  mode_resistor2  l=29.57  wf=5.58   cs=11.00  cc=9.96
 
 * INT2 into INT1, -V2
-xback1p     out2n  inp1          en1  en2  en4  vss  mode_resistor   l=33.26  wf=7.33                      $ 11.2 kohm, 0.56 Ra
-xback1n     out2p  inn1          en1  en2  en4  vss  mode_resistor   l=33.26  wf=7.33
+xback1p     out2n  inp1          en1  en2  en4  vss  mode_resistor   l=33.26  wf=9.97                       $ 11.2 kohm, 0.56 Ra
+xback1n     out2p  inn1          en1  en2  en4  vss  mode_resistor   l=33.26  wf=9.97
 
 * INT1 into INT2, +V1
-xfore2p     out1p  inp2   out2p  en1  en2  en4  vss  mode_resistor2  l=36.49  wf=3.35  cs=4.35   cc=3.94   $ 24.5 kohm, g2/g1 Ra/0.56
-xfore2n     out1n  inn2   out2n  en1  en2  en4  vss  mode_resistor2  l=36.49  wf=3.35  cs=4.35   cc=3.94
+xfore2p     out1p  inp2   out2p  en1  en2  en4  vss  mode_resistor2  l=36.49  wf=4.56   cs=4.35   cc=3.94   $ 24.5 kohm, g2/g1 Ra/0.56
+xfore2n     out1n  inn2   out2n  en1  en2  en4  vss  mode_resistor2  l=36.49  wf=4.56   cs=4.35   cc=3.94
 
 * INT3 into INT2, -V3
-xback2p     outn   inp2   out2p  en1  en2  en4  vss  mode_resistor2  l=36.49  wf=3.35  cs=4.35   cc=3.94   $ 24.5 kohm
-xback2n     outp   inn2   out2n  en1  en2  en4  vss  mode_resistor2  l=36.49  wf=3.35  cs=4.35   cc=3.94
+xback2p     outn   inp2   out2p  en1  en2  en4  vss  mode_resistor2  l=36.49  wf=4.56   cs=4.35   cc=3.94   $ 24.5 kohm
+xback2n     outp   inn2   out2n  en1  en2  en4  vss  mode_resistor2  l=36.49  wf=4.56   cs=4.35   cc=3.94
 
 * INT2 into INT3, +V2
-xfore3p     out2p  inp3          en1  en2  en4  vss  mode_resistor   l=33.26  wf=7.33                      $ 11.2 kohm
-xfore3n     out2n  inn3          en1  en2  en4  vss  mode_resistor   l=33.26  wf=7.33
+xfore3p     out2p  inp3          en1  en2  en4  vss  mode_resistor   l=33.26  wf=9.97                       $ 11.2 kohm
+xfore3n     out2n  inn3          en1  en2  en4  vss  mode_resistor   l=33.26  wf=9.97
 
 * INT3 loss, -V3
-xloss3p     outn   inp3   outp   en1  en2  en4  vss  mode_resistor2  l=29.57  wf=4.10  cs=8.31   cc=7.53   $ Ra = 20.0 kohm
-xloss3n     outp   inn3   outn   en1  en2  en4  vss  mode_resistor2  l=29.57  wf=4.10  cs=8.31   cc=7.53
+xloss3p     outn   inp3   outp   en1  en2  en4  vss  mode_resistor2  l=29.57  wf=5.58   cs=8.31   cc=7.53   $ Ra = 20.0 kohm
+xloss3n     outp   inn3   outn   en1  en2  en4  vss  mode_resistor2  l=29.57  wf=5.58   cs=8.31   cc=7.53
 
 * ----------------------------------------------------------------------------
 * Wire loads

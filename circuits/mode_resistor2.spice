@@ -8,7 +8,7 @@
 * fingers of a and b, so each branch has the same Ron over R and the mode
 * ratios are ratios of units.
 
-.subckt mode_resistor2 end vg cross en1 en2 en4 vss l=29.57 wf=4.10 cs=8.0 cc=7.2
+.subckt mode_resistor2 end vg cross en1 en2 en4 vss l=29.57 wf=5.58 cs=11.00 cc=9.96
 
 * ----------------------------------------------------------------------------
 * Units
@@ -26,8 +26,9 @@ xunitc4     middlec3 branchec  vss  sky130_fd_pr__res_high_po  w=1.0  l={l}
 * Branch switches
 * ----------------------------------------------------------------------------
 * The shared inner diffusions face the virtual ground, whose capacitance moves
-* the cut-off. Ron over R is 0.4 % at ss, -40 C, 1.7 V with wf from the
-* unit: low-Vt for a third of the standard device's spread over the corners.
+* the cut-off. With wf scaled as 1/R, Ron over R is 0.27 % at ss, -40 C,
+* 1.7 V and 0.44 % at ss, 105 C, 1.7 V, the worst case: low-Vt for a third
+* of the standard device's spread over the corners.
 xswitcha    vg  en2  branchea  vss  sky130_fd_pr__nfet_01v8_lvt  w={4*wf}  l=0.15  nf=4
 +           ad={2*wf*0.29}  as={3*wf*0.29}  pd={4*(wf+0.29)}  ps={6*(wf+0.29)}
 xswitchb    vg  en4  brancheb  vss  sky130_fd_pr__nfet_01v8_lvt  w={4*wf}  l=0.15  nf=4

@@ -398,6 +398,17 @@ from 422.4 to 410.4 kohm: 40 segments and a 25.79 um trim per side, 20.44 Ra.
 The search then ends on the ideal code at the three corners, 13, 6 and 24,
 at 2.0110, 1.9921 and 1.9780 MHz (run J7).
 
+4.9 Branch switches worst when hot
+----------------------------------
+
+The branch switches were first sized for Ron over R of 0.4 % at
+ss_1v70_m40c, where the budget puts the switch's worst case, and met it at
+0.38 % (run J8). The crossing runs put the worst case elsewhere: 0.61 % at
+ss, 1.7 V, 105 C and 0.51 % at ss, -40 C with low passives (run X8). At a
+gate drive of about 1.1 V the low-Vt switch loses more to the mobility's fall
+when hot than it gains from its threshold's. Every finger grew by 1.36, which
+gives 0.27 % at ss_1v70_m40c and 0.44 % at the worst crossing (run J13).
+
 5. Layout
 =========
 
