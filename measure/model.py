@@ -22,6 +22,14 @@ TIMER_NAMES = (["reference_v", "resistor_plus_ohm", "resistor_minus_ohm"]
                + [f"array_{side}_f_code{code}" for side in ("plus", "minus") for code in TIMER_CODES])
 BANK_NAMES  = [f"bank_{side}_f_code{code}" for side in ("plus", "minus") for code in TIMER_CODES]
 
+# Bandwidth modes in the order of the draw file: name, the cal_filter file
+# prefix and the nominal cut-off. The 2 MHz mode's figures keep no prefix.
+MODES = [("mode2", "ac",       2.00e6),
+         ("mode1", "ac_mode1", 1.00e6),
+         ("mode4", "ac_mode4", 4.00e6)]
+OTHER_MODES = [name for name, _, _ in MODES[1:]]
+FIT_CODES   = [0, 2 ** BITS - 1]
+
 
 # ----------------------------------------------------------------------------
 # Block figures
@@ -109,7 +117,10 @@ def bank_f(bank, code):
 
 
 def filter_fit(bank, cutoffs):
-    """Slope and shift of 1 / f3db against the bank, from codes 0 and 31."""
+    """Slope and shift of 1 / f3db against the bank, from codes 0 and 31.
+
+    cutoffs runs from code 0 to code 31, every code or these two alone.
+    """
     low, high = bank_f(bank, 0), bank_f(bank, 2 ** BITS - 1)
     slope = (1.0 / cutoffs[-1] - 1.0 / cutoffs[0]) / (high - low)
     shift = 1.0 / cutoffs[0] - slope * low
@@ -124,28 +135,47 @@ def filter_error(bank, cutoffs, slope, shift):
                for code, cutoff in enumerate(cutoffs))
 
 
+def filter_cutoffs(folder, codes=range(2 ** BITS)):
+    """Each mode's cut-off at each of codes, from a cal_filter run."""
+    return {name: [cal.filter_figures(folder, code, prefix, nominal)[0] for code in codes]
+            for name, prefix, nominal in MODES}
+
+
+def filter_fits(bank, cutoffs):
+    """Each mode's slope and shift."""
+    return {name: filter_fit(bank, cutoffs[name]) for name, _, _ in MODES}
+
+
 # ----------------------------------------------------------------------------
 # Model
 # ----------------------------------------------------------------------------
 
-def draw_fields(target, timer, comparator, bank, slope, shift):
-    """One line of the model's draw file, in the order that it reads."""
+def draw_fields(target, timer, comparator, bank, fits):
+    """One line of the model's draw file, in the order that it reads.
+
+    fits holds each mode's slope and shift, by the names of MODES.
+    """
     return ([target, timer["resistor_plus_ohm"], timer["resistor_minus_ohm"],
              timer["fixed_plus_f"], timer["fixed_minus_f"]]
             + timer["bit_plus_f"] + timer["bit_minus_f"]
             + [comparator["delay_ns"], comparator["offset_v"], timer["reference_v"],
-               bank["bank_fixed_f"]] + bank["bank_bit_f"] + [slope, shift]
-            + timer["coupling_plus_f"] + timer["coupling_minus_f"] + bank["bank_coupling_f"])
+               bank["bank_fixed_f"]] + bank["bank_bit_f"] + list(fits["mode2"])
+            + timer["coupling_plus_f"] + timer["coupling_minus_f"] + bank["bank_coupling_f"]
+            + [value for name in OTHER_MODES for value in fits[name]])
 
 
 TRIAL = re.compile(r"^trial (\d+) code (\d+) crossing_periods (\S+)$")
 RESET = re.compile(r"^draw (\d+) reset_code (\d+) reset_f3db_hz (\S+)$")
 FINAL = re.compile(r"^draw (\d+) code (\d+) f3db_hz (\S+)$")
+MODE  = re.compile(rf"^draw (\d+) ({'|'.join(OTHER_MODES)})_f3db_hz (\S+)$")
 COUNT = re.compile(r"^draws = (\d+)$")
 
 
 def parse_model(text, draws):
-    """Each draw's trials, reset and final code and cut-offs from the model's log."""
+    """Each draw's trials, reset and final code and cut-offs from the model's log.
+
+    The other modes' cut-offs at the final code go in mode1_hz and mode4_hz.
+    """
     results = [{"trials": []} for _ in range(draws)]
     number = 0
     count = None
@@ -167,6 +197,10 @@ def parse_model(text, draws):
                     raise WaveformError(f"model: draw {match.group(1)} out of order")
                 results[number]["code"] = int(match.group(2))
                 results[number]["hz"] = float(match.group(3))
+            elif match := MODE.match(line):
+                if int(match.group(1)) != number or "code" not in results[number]:
+                    raise WaveformError(f"model: draw {match.group(1)} out of order")
+                results[number][f"{match.group(2)}_hz"] = float(match.group(3))
             elif match := COUNT.match(line):
                 count = int(match.group(1))
             else:
@@ -176,7 +210,8 @@ def parse_model(text, draws):
     if count != draws:
         raise WaveformError(f"model: {count} draws reported, {draws} written")
     for number, result in enumerate(results):
-        if "code" not in result or "reset_code" not in result or len(result["trials"]) != BITS:
+        keys = ["code", "reset_code"] + [f"{name}_hz" for name in OTHER_MODES]
+        if any(key not in result for key in keys) or len(result["trials"]) != BITS:
             raise WaveformError(f"model: draw {number} is incomplete")
     return results
 
@@ -232,11 +267,13 @@ def main():
         vdd = env_float("SIGNOFF_VDD")
         timer, comparator, bank = block_parameters(folder, vdd)
 
-        bench.run(os.path.join(bench.ROOT, "benches", "cal_filter.sp"), folder, "cal_filter")
-        cutoffs = [cal.filter_figures(folder, code)[0] for code in range(2 ** BITS)]
-        slope, shift = filter_fit(bank, cutoffs)
+        cal.run_filter(folder, -1)
+        mode_cutoffs = filter_cutoffs(folder)
+        fits = filter_fits(bank, mode_cutoffs)
+        cutoffs = mode_cutoffs["mode2"]
+        slope, shift = fits["mode2"]
 
-        model = run_model(folder, [draw_fields(TARGET, timer, comparator, bank, slope, shift)])[0]
+        model = run_model(folder, [draw_fields(TARGET, timer, comparator, bank, fits)])[0]
 
         bench.run(os.path.join(bench.ROOT, "benches", "cal_timer.sp"), folder, "cal_timer")
         table = read_table(os.path.join(folder, "cal_tran.txt"), cal.TRAN_COLUMNS, min_rows=100)
@@ -250,6 +287,7 @@ def main():
     print(f"transistor_code = {final}")
     print(f"model_f3db_mhz = {model['hz'] / 1e6:.4f}")
     print(f"transistor_f3db_mhz = {cutoffs[final] / 1e6:.4f}")
+    print(f"model_error_pct = {100.0 * (model['hz'] / cutoffs[final] - 1.0):.3f}")
     print(f"model_reset_f3db_mhz = {model['reset_hz'] / 1e6:.4f}")
     print(f"transistor_reset_f3db_mhz = {cutoffs[cal.RESET_CODE] / 1e6:.4f}")
     trial_codes = [cal.RESET_CODE] + codes
@@ -276,6 +314,18 @@ def main():
     print(f"filter_slope_s_per_f = {slope:.6g}")
     print(f"filter_shift_ns = {shift * 1e9:.3f}")
     print(f"filter_model_worst_pct = {filter_error(bank, cutoffs, slope, shift):.3f}")
+
+    # Other modes, the model at its final code and the transistors at theirs
+    for name in OTHER_MODES:
+        model_hz, transistor_hz = model[f"{name}_hz"], mode_cutoffs[name][final]
+        mode_slope, mode_shift = fits[name]
+        worst = filter_error(bank, mode_cutoffs[name], mode_slope, mode_shift)
+        print(f"model_{name}_f3db_mhz = {model_hz / 1e6:.4f}")
+        print(f"transistor_{name}_f3db_mhz = {transistor_hz / 1e6:.4f}")
+        print(f"model_{name}_error_pct = {100.0 * (model_hz / transistor_hz - 1.0):.3f}")
+        print(f"filter_{name}_slope_s_per_f = {mode_slope:.6g}")
+        print(f"filter_{name}_shift_ns = {mode_shift * 1e9:.3f}")
+        print(f"filter_model_{name}_worst_pct = {worst:.3f}")
 
 
 if __name__ == "__main__":

@@ -100,9 +100,37 @@ def devices(path, pattern, model_name):
             fields = line.split()
             if fields and re.fullmatch(pattern, fields[0]) and model_name in fields:
                 sizes = dict(re.findall(r"\b(w|l)=([0-9.]+)", line))
+                if "w" not in sizes or "l" not in sizes:
+                    raise WaveformError(f"{path}: no w or l on {fields[0]}")
                 found.append((float(sizes["w"]), float(sizes["l"])))
     if not found:
         raise WaveformError(f"{path}: no {pattern}")
+    return found
+
+
+def mode_segments(circuits):
+    """w and l of the filter's resistor segments in the 2 MHz mode.
+
+    Each filter resistor is a mode resistor instance whose l sets its units,
+    and the units' width is drawn in the mode resistor's own file.
+    """
+    filter_path = os.path.join(circuits, "filter.spice")
+    found = []
+    for name in ("mode_resistor", "mode_resistor2"):
+        path = os.path.join(circuits, f"{name}.spice")
+        widths = set(re.findall(r"sky130_fd_pr__res_high_po\s+w=([0-9.]+)", kit_text(path)))
+        if len(widths) != 1:
+            raise WaveformError(f"{path}: no single unit width")
+        width = float(widths.pop())
+        for line in kit_text(filter_path).splitlines():
+            fields = line.split()
+            if fields and re.fullmatch(r"x\w+", fields[0]) and name in fields:
+                length = re.search(r"\bl=([0-9.]+)", line)
+                if not length:
+                    raise WaveformError(f"{filter_path}: no l on {fields[0]}")
+                found.append((width, float(length.group(1))))
+    if not found:
+        raise WaveformError(f"{filter_path}: no mode resistor")
     return found
 
 
@@ -137,8 +165,7 @@ def pair_sigma(kit, width, length):
 def mismatch_sigmas(kit):
     circuits = os.path.join(bench.ROOT, "circuits")
     timer_core = os.path.join(circuits, "timer_core.spice")
-    filter_segments = devices(os.path.join(circuits, "filter.spice"), r"x\w+",
-                              "sky130_fd_pr__res_high_po")
+    filter_segments = mode_segments(circuits)
     timer_units = devices(timer_core, r"xfixedplus\w*", "sky130_fd_pr__cap_mim_m3_1")
     bank_units = devices(os.path.join(circuits, "bank_pair.spice"), r"xfixedplus\w*",
                          "sky130_fd_pr__cap_mim_m3_1")
@@ -188,7 +215,7 @@ def draws(kit, sigmas, spread, blocks, vdd_nominal, generator):
     segment), and so are the comparator's delay and the filter OTAs' shift,
     which stay at their typical block figures.
     """
-    timer, comparator, bank, slope, shift = blocks
+    timer, comparator, bank, fits = blocks
     normal = generator.standard_normal
     lines, drawn = [], []
     for _ in range(DRAWS):
@@ -217,10 +244,13 @@ def draws(kit, sigmas, spread, blocks, vdd_nominal, generator):
         drawn_bank = {"bank_fixed_f": bank["bank_fixed_f"] * bank_c,
                       "bank_bit_f": [value * bank_c for value in bank["bank_bit_f"]],
                       "bank_coupling_f": [value * bank_c for value in bank["bank_coupling_f"]]}
-        drawn_slope = slope * global_r * (1 + sigmas["filter"] * normal())
+        # Every mode takes one resistor draw, as only the 2 MHz cut-off is judged
+        filter_resistor = global_r * (1 + sigmas["filter"] * normal())
+        drawn_fits = {name: (slope * filter_resistor, shift)
+                      for name, (slope, shift) in fits.items()}
 
         lines.append(model.draw_fields(model.TARGET, drawn_timer, drawn_comparator, drawn_bank,
-                                       drawn_slope, shift))
+                                       drawn_fits))
         drawn.append({"rc": global_r * process_c, "vdd": vdd, "temp": temp})
     return lines, drawn
 
@@ -254,11 +284,11 @@ def main():
         kit = kit_statistics()
         sigmas = mismatch_sigmas(kit)
         timer, comparator, bank = model.block_parameters(folder, vdd_nominal)
-        bench.run(os.path.join(bench.ROOT, "benches", "cal_filter.sp"), folder, "cal_filter")
-        cutoffs = [cal.filter_figures(folder, code)[0] for code in range(2 ** model.BITS)]
-        slope, shift = model.filter_fit(bank, cutoffs)
+        # The fits take codes 0 and 31 alone
+        cal.run_filter(folder, 0)
+        fits = model.filter_fits(bank, model.filter_cutoffs(folder, model.FIT_CODES))
 
-        blocks = (timer, comparator, bank, slope, shift)
+        blocks = (timer, comparator, bank, fits)
         kit_spread = {"resistor": kit["resistor_sigma"], "mim": kit["mim_sigma"]}
         corner_spread = {"resistor": kit["resistor_corner"] / CORNER_SIGMA,
                          "mim": kit["mim_corner"] / CORNER_SIGMA}

@@ -4,7 +4,7 @@
 
 import os
 
-from . import bench, cal, model
+from . import cal, model
 from .waveform import WaveformError, env_float, fail, run_folder
 
 TARGETS = range(60, 101)
@@ -15,15 +15,16 @@ def main():
         folder = run_folder()
         vdd = env_float("SIGNOFF_VDD")
         timer, comparator, bank = model.block_parameters(folder, vdd)
-        bench.run(os.path.join(bench.ROOT, "benches", "cal_filter.sp"), folder, "cal_filter")
-        cutoffs = [cal.filter_figures(folder, code)[0] for code in range(2 ** model.BITS)]
-        slope, shift = model.filter_fit(bank, cutoffs)
-        lines = [model.draw_fields(target, timer, comparator, bank, slope, shift)
+        # The fits take codes 0 and 31 alone
+        cal.run_filter(folder, 0)
+        fits = model.filter_fits(bank, model.filter_cutoffs(folder, model.FIT_CODES))
+        lines = [model.draw_fields(target, timer, comparator, bank, fits)
                  for target in TARGETS]
         results = model.run_model(folder, lines)
     except WaveformError as error:
         fail(error)
 
+    # The 2 MHz mode's cut-off
     with open(os.path.join(folder, "sweep.txt"), "w") as handle:
         handle.write("target code f3db_hz\n")
         for target, result in zip(TARGETS, results):

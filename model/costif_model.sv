@@ -8,7 +8,12 @@ module costif_model;
 
     localparam real PERIOD    = 1000.0 / 26.0;
     localparam int  CYCLE     = 128;
-    localparam int  FIELDS    = 56;
+    localparam int  FIELDS    = 60;
+
+    // Bandwidth codes
+    localparam logic [1:0] BW_2MHZ = 2'b00;
+    localparam logic [1:0] BW_1MHZ = 2'b01;
+    localparam logic [1:0] BW_4MHZ = 2'b10;
 
     logic       clk   = 1'b0;
     logic       rst_n = 1'b0;
@@ -69,10 +74,11 @@ module costif_model;
     // Each line of the draw file holds, in this order: target, the plus and
     // minus resistors (ohm), the plus and minus fixed arrays (F), five plus and
     // five minus bits (F), the comparator's delay (ns), its offset (V), Vr (V),
-    // the bank's fixed part and five bits (F), the filter's slope (s/F), the
-    // OTAs' shift (s), the ten plus and ten minus bit couplings (F), pair by
-    // pair in the order 01 02 03 04 12 13 14 23 24 34, and the bank's ten bit
-    // couplings (F) in the same order.
+    // the bank's fixed part and five bits (F), the filter's slope (s/F) and
+    // the OTAs' shift (s) in the 2 MHz mode, the ten plus and ten minus bit
+    // couplings (F), pair by pair in the order 01 02 03 04 12 13 14 23 24 34,
+    // the bank's ten bit couplings (F) in the same order, and the slope and
+    // shift in the 1 MHz mode, then in the 4 MHz mode.
     initial begin
         string  path;
         int     file;
@@ -116,8 +122,6 @@ module costif_model;
             filter.bank_fixed_f      = field[18];
             for (int b = 0; b < 5; b++)
                 filter.bank_bit_f[b] = field[19 + b];
-            filter.slope_s_per_f     = field[24];
-            filter.shift_s           = field[25];
             pair = 0;
             for (int b = 0; b < 5; b++)
                 for (int other = b + 1; other < 5; other++) begin
@@ -126,6 +130,13 @@ module costif_model;
                     filter.bank_coupling_f[b][other] = field[46 + pair];
                     pair++;
                 end
+
+            filter.slope_s_per_f[BW_2MHZ] = field[24];
+            filter.shift_s[BW_2MHZ]       = field[25];
+            filter.slope_s_per_f[BW_1MHZ] = field[56];
+            filter.shift_s[BW_1MHZ]       = field[57];
+            filter.slope_s_per_f[BW_4MHZ] = field[58];
+            filter.shift_s[BW_4MHZ]       = field[59];
 
             calibrate(number);
             number++;
@@ -145,7 +156,7 @@ module costif_model;
         rst_n = 1'b1;
         // The filter takes the held code, the timer the trial code
         $display("draw %0d reset_code %0d reset_f3db_hz %.1f", number, filter_code,
-                 filter.cutoff_hz(filter_code));
+                 filter.cutoff_hz(filter_code, BW_2MHZ));
         @(negedge clk);
         start = 1'b1;
         @(negedge clk);
@@ -160,7 +171,11 @@ module costif_model;
             $fatal(1);
         end
         $display("draw %0d code %0d f3db_hz %.1f", number, filter_code,
-                 filter.cutoff_hz(filter_code));
+                 filter.cutoff_hz(filter_code, BW_2MHZ));
+
+        // The same held code in the other modes
+        $display("draw %0d mode1_f3db_hz %.1f", number, filter.cutoff_hz(filter_code, BW_1MHZ));
+        $display("draw %0d mode4_f3db_hz %.1f", number, filter.cutoff_hz(filter_code, BW_4MHZ));
     endtask
 
 endmodule

@@ -2,10 +2,16 @@
 # test_model.py  Tests of the model bench's readers and fits
 # ============================================================================
 
+import os
+import shutil
+
 import pytest
 
 from measure import bench, model
 from measure.waveform import WaveformError
+
+FIRST_ORDER = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases",
+                           "ac_first_order_1p234mhz.txt")
 
 
 # ----------------------------------------------------------------------------
@@ -137,6 +143,31 @@ def test_filter_fit_returns_a_known_line():
     assert found == pytest.approx((slope, shift), rel=1e-9)
 
 
+def test_filter_fit_takes_the_two_ends_alone():
+    bank = {"bank_fixed_f": 5e-12, "bank_bit_f": [2 ** bit * 0.2e-12 for bit in range(5)],
+            "bank_coupling_f": [0.0] * len(model.PAIRS)}
+    cutoffs = [1.0 / (6.6e4 * model.bank_f(bank, code) + 2e-9) for code in range(32)]
+    ends = [cutoffs[code] for code in model.FIT_CODES]
+    assert model.filter_fit(bank, ends) == pytest.approx(model.filter_fit(bank, cutoffs))
+
+
+def test_filter_cutoffs_read_each_mode(tmp_path):
+    for prefix in ("ac", "ac_mode1", "ac_mode4"):
+        for code in model.FIT_CODES:
+            shutil.copy(FIRST_ORDER, tmp_path / f"{prefix}_code{code:02d}")
+    found = model.filter_cutoffs(str(tmp_path), model.FIT_CODES)
+    assert sorted(found) == ["mode1", "mode2", "mode4"]
+    assert all(value == pytest.approx(1.234e6, rel=0.01) for name in found for value in found[name])
+
+
+def test_filter_cutoffs_fail_on_a_missing_mode(tmp_path):
+    for prefix in ("ac", "ac_mode1"):
+        for code in model.FIT_CODES:
+            shutil.copy(FIRST_ORDER, tmp_path / f"{prefix}_code{code:02d}")
+    with pytest.raises(WaveformError):
+        model.filter_cutoffs(str(tmp_path), model.FIT_CODES)
+
+
 def test_filter_fit_fails_when_the_cutoff_rises_with_the_bank():
     bank = {"bank_fixed_f": 5e-12, "bank_bit_f": [2 ** bit * 0.2e-12 for bit in range(5)],
             "bank_coupling_f": [0.0] * len(model.PAIRS)}
@@ -155,6 +186,8 @@ trial 2 code 12 crossing_periods 78.045
 trial 3 code 10 crossing_periods 73.747
 trial 4 code 11 crossing_periods 75.676
 draw 0 code 11 f3db_hz 2046300.0
+draw 0 mode1_f3db_hz 1023800.0
+draw 0 mode4_f3db_hz 4081200.0
 draws = 1
 """
 
@@ -167,10 +200,23 @@ def test_model_log_gives_codes_and_trials():
     assert result["trials"][2] == (12, pytest.approx(78.045))
 
 
+def test_model_log_gives_each_mode():
+    result = model.parse_model(GOOD, 1)[0]
+    assert result["mode1_hz"] == pytest.approx(1.0238e6)
+    assert result["mode4_hz"] == pytest.approx(4.0812e6)
+
+
 @pytest.mark.parametrize("text", [
     GOOD.replace("draws = 1", "draws = 2"),
     GOOD.replace("trial 4 code 11 crossing_periods 75.676\n", ""),
     GOOD.replace("draw 0 code 11 f3db_hz 2046300.0\n", ""),
+    GOOD.replace("draw 0 mode1_f3db_hz 1023800.0\n", ""),
+    GOOD.replace("draw 0 mode4_f3db_hz 4081200.0\n", ""),
+    GOOD.replace("draw 0 mode4", "draw 1 mode4"),
+    GOOD.replace("mode4_f3db_hz", "mode3_f3db_hz"),
+    GOOD.replace("1023800.0", "1023x00.0"),
+    GOOD.replace("draw 0 code 11 f3db_hz 2046300.0\ndraw 0 mode1_f3db_hz 1023800.0\n",
+                 "draw 0 mode1_f3db_hz 1023800.0\ndraw 0 code 11 f3db_hz 2046300.0\n"),
     GOOD.replace("85.296", "8x.296"),
     GOOD + "error: draw 1 has 3 of 26 fields\n",
     "",
@@ -178,6 +224,25 @@ def test_model_log_gives_codes_and_trials():
 def test_model_log_fails_when_incomplete_or_garbled(text):
     with pytest.raises(WaveformError):
         model.parse_model(text, 1)
+
+
+# ----------------------------------------------------------------------------
+# Draw file
+# ----------------------------------------------------------------------------
+
+def test_draw_fields_put_each_mode_in_its_place():
+    timer = {"resistor_plus_ohm": 1.0, "resistor_minus_ohm": 2.0, "reference_v": 3.0,
+             "fixed_plus_f": 4.0, "fixed_minus_f": 5.0, "bit_plus_f": [6.0] * 5,
+             "bit_minus_f": [7.0] * 5, "coupling_plus_f": [8.0] * 10,
+             "coupling_minus_f": [9.0] * 10}
+    comparator = {"delay_ns": 10.0, "offset_v": 11.0}
+    bank = {"bank_fixed_f": 12.0, "bank_bit_f": [13.0] * 5, "bank_coupling_f": [14.0] * 10}
+    fits = {"mode2": (21.0, 22.0), "mode1": (31.0, 32.0), "mode4": (41.0, 42.0)}
+    fields = model.draw_fields(78, timer, comparator, bank, fits)
+    assert len(fields) == 60
+    assert fields[24:26] == [21.0, 22.0]
+    assert fields[26] == 8.0 and fields[55] == 14.0
+    assert fields[56:] == [31.0, 32.0, 41.0, 42.0]
 
 
 # ----------------------------------------------------------------------------
@@ -197,7 +262,9 @@ def test_model_image_follows_its_equations(tmp_path):
     bank = {"bank_fixed_f": 28 * unit, "bank_bit_f": [2 ** bit * unit for bit in range(5)],
             "bank_coupling_f": [20e-15 * (index + 1) for index in range(len(model.PAIRS))]}
     slope, shift = 6.6e4, 1e-9
-    fields = model.draw_fields(100, timer, comparator, bank, slope, shift)
+    fits = {"mode2": (slope, shift), "mode1": (1.98 * slope, 3e-9),
+            "mode4": (0.51 * slope, 0.5e-9)}
+    fields = model.draw_fields(100, timer, comparator, bank, fits)
     result = model.run_model(str(tmp_path), [fields])[0]
 
     for code, periods in result["trials"]:
@@ -207,7 +274,18 @@ def test_model_image_follows_its_equations(tmp_path):
         assert periods == pytest.approx(expected, abs=2e-3)
     assert result["hz"] == pytest.approx(1 / (slope * model.bank_f(bank, result["code"]) + shift),
                                          rel=1e-6)
+    for name in ("mode1", "mode4"):
+        mode_slope, mode_shift = fits[name]
+        expected = 1 / (mode_slope * model.bank_f(bank, result["code"]) + mode_shift)
+        assert result[f"{name}_hz"] == pytest.approx(expected, rel=1e-6)
     assert result["reset_code"] == 16
     assert result["reset_hz"] == pytest.approx(1 / (slope * model.bank_f(bank, 16) + shift), rel=1e-6)
     assert bin(result["code"]).count("1") >= 2
     assert {code for code, _ in result["trials"]} & {6, 7, 14, 15, 22, 23, 30, 31}
+
+
+def test_model_image_refuses_a_short_draw(tmp_path):
+    fields = [1.0] * 59
+    with pytest.raises(WaveformError):
+        model.run_model(str(tmp_path), [fields])
+    assert "has 59 of 60 fields" in (tmp_path / "model.log").read_text()
