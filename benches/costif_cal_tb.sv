@@ -183,35 +183,26 @@ module costif_cal_tb;
     // Disturbances in integrate. The detector arms at period 24 and takes one
     // rise per trial, so a cross two and a half periods into integrate, or
     // after integrate has ended, must leave the trial's count alone.
-    always @(posedge integrate) begin
+    task automatic disturb(input real delay);
         if (integrate_glitch) begin
-            #(2.5 * PERIOD);
+            #(delay * PERIOD);
             injected = 1'b1;
             #(1.0 * PERIOD);
             injected = 1'b0;
         end
         if (integrate_unknown) begin
-            #(2.5 * PERIOD);
+            #(delay * PERIOD);
             unknown = 1'b1;
             #(1.0 * PERIOD);
             unknown = 1'b0;
         end
-    end
+    endtask
 
-    always @(negedge integrate) begin
-        if (integrate_glitch) begin
-            #(5.5 * PERIOD);
-            injected = 1'b1;
-            #(1.0 * PERIOD);
-            injected = 1'b0;
-        end
-        if (integrate_unknown) begin
-            #(5.5 * PERIOD);
-            unknown = 1'b1;
-            #(1.0 * PERIOD);
-            unknown = 1'b0;
-        end
-    end
+    always @(posedge integrate)
+        disturb(2.5);
+
+    always @(negedge integrate)
+        disturb(5.5);
 
     // A drop 1.2 periods after the rise: the first rise is sampled before it
     always @(posedge model_cross) if (bounce) begin

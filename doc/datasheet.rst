@@ -38,8 +38,9 @@ the transistors in ngspice.
 2.1 Block diagram
 -----------------
 
-The filter and the timer share the 5-bit code. The timer is powered only
-while the calibration runs.
+The timer takes every trial code of the search, and the filter holds the
+code found at the last done. The timer is powered only while the
+calibration runs.
 
 ::
 
@@ -47,7 +48,7 @@ while the calibration runs.
      inp/inn -->| INT1 (lossy) <--> INT2 <--> INT3 (lossy)                      |--> outp/outn
                 | ota + bank_pair   ota + bank_pair   ota + bank_pair (drawn)   |    (ADC: 2 pF per
                 +-------------------------------^-------------------------------+     side, 20 kohm)
-                                                | code[4:0], shared
+                                                | filter_code[4:0], held
      clk 26 MHz -->+-------------+  code, phases, timer_en  +----------------------+
      target[7:0] ->| costif_cal  |------------------------->| timer                |
      rst_n, start->| (logic)     |<-------------------------| timer_core (drawn):  |
@@ -56,6 +57,7 @@ while the calibration runs.
                                                             | comparator           |
                                                             +----------------------+
      ibias 10 uA ----> bias: mirrors to each block, vcm = vdd/3 from a divider
+     bw[1:0] --------> mode_select: branch switches of every filter resistor
 
 2.2 Analog pins
 ---------------
@@ -83,9 +85,17 @@ following table.
    * - ibias
      - input
      - Bias current of 10 uA, sunk by an NMOS mirror
+   * - fcode0 to fcode4
+     - input
+     - Capacitor code of the filter's banks, code0 the LSB, from the
+       logic's held filter_code
    * - code0 to code4
      - input
-     - Capacitor code of every bank and of the timer, code0 the LSB
+     - Capacitor code of the timer's arrays, code0 the LSB, from the
+       logic's trial code
+   * - bw0, bw1
+     - input
+     - Bandwidth select (section 10), each through its own inverter pair
    * - timer_en
      - input
      - Powers the timer's OTA, comparator and divider when high
@@ -130,7 +140,13 @@ the following table.
      - Timer crossing, from the analog pin cross, synchronised by two flops
    * - code[4:0]
      - output
-     - Capacitor code, to code0 to code4
+     - Trial code of the search, to the timer's code0 to code4
+   * - filter_code[4:0]
+     - output
+     - Held code, to the filter's fcode0 to fcode4. Reset sets 16, and it
+       takes the search's result on the clock edge on which done rises and
+       at no other time, so a new start leaves it unchanged until the new
+       search is done
    * - timer_en
      - output
      - High from start until the last decision
