@@ -655,64 +655,72 @@ ones left open, the second the findings that the new blocks brought.
      - Result
    * - 1
      - After one calibration the cut-off drifts by about -0.05 %/C, and a
-       recalibration walks the filter through every trial code (review
-       4.1, finding 3).
-     - The logic holds filter_code from done to done. The drift bench
-       prints the cut-off at the code found at tt, at -40 and 105 C, and
-       the datasheet gives the recalibration rule (section 11).
-     - Logic bench cases of the held code (run C13); drift goals at tt
-       (run C13) and the drift bench at the two other corners (run D4).
-     - 105 checks, none failed. At tt @@DRIFT. Worst slope -0.069 %/C at
-       105 C, which with the budget's 0.4 % margin gives a recalibration
-       after 5 C of change.
+       recalibration walks the filter through every trial code (review 4.1,
+       finding 3).
+     - The logic holds filter_code from done to done. The drift bench prints
+       the cut-off at the code found at tt, at -40 and 105 C, and the datasheet
+       gives the recalibration rule (section 11).
+     - Logic bench cases of the held code (run C13); drift goals at tt (run
+       C13) and the drift bench at the two other corners (run D4).
+     - 105 checks, none failed. At tt the cut-off at code 13 is 2.0686, 2.0134
+       and 1.9237 MHz at -40, 27 and 105 C (+3.43, +0.67 and -3.81 %). Worst
+       slope -0.069 %/C at 105 C, which with the budget's 0.4 % margin gives a
+       recalibration after 5 C of change.
    * - 2
-     - Scaling the OTA's bias with the mode latches the filter at start-up
-       at ss, -40 C, 1.7 V (review 4.2, finding 1).
+     - Scaling the OTA's bias with the mode latches the filter at start-up at
+       ss, -40 C, 1.7 V (review 4.2, finding 1).
      - The OTA's current is the same in every mode; only resistor branches
        switch.
-     - Start-up bench in every mode at the three corners (run C13) and the
-       four crossings (run X9); power in every mode at tt (run C13).
-     - @@STARTUP. The supply power is 5.265 mW in every mode (run C13).
+     - Start-up bench in every mode at the three corners (run C13) and the four
+       crossings (run X9); power in every mode at tt (run C13).
+     - C13: 1 MHz 2.024 to 3.077 us, 4 MHz 1.129 to 1.143 us, 2 MHz 1.159 to
+       1.445 us. X9: at most 3.34 us. The supply power is 5.265 mW in every
+       mode (run C13).
    * - 3
-     - A fixed Rc broke the mode ratio when the OTA's current scaled
-       (review 4.2, finding 2).
-     - With the current fixed, the phase lead follows the mode. The ratio
-       was still lost to the OTA's gain error on the resistive virtual
-       ground (-3.4 to -4.2 % at 4 MHz, run J1), which a cross-coupled MIM
-       capacitor on every branch takes back (design note 4.7).
-     - Mode ratio rows at the three corners (run C13) and the crossings
-       (run X9).
-     - @@RATIO. At the crossings the ratio misses 0.5 % (8.2, finding 1).
+     - A fixed Rc broke the mode ratio when the OTA's current scaled (review
+       4.2, finding 2).
+     - With the current fixed, the phase lead follows the mode. The ratio was
+       still lost to the OTA's gain error on the resistive virtual ground (-3.4
+       to -4.2 % at 4 MHz, run J1), which a cross-coupled MIM capacitor on
+       every branch takes back (design note 4.7).
+     - Mode ratio rows at the three corners (run C13) and the crossings (run
+       X9).
+     - C13: -0.368 to +0.253 % at 1 MHz and -0.339 to +0.382 % at 4 MHz. At the
+       crossings the ratio misses 0.5 % (8.2, finding 1).
    * - 4
-     - Rc and the branch switches move the filter and not the timer
-       (review 4.2, finding 3).
+     - Rc and the branch switches move the filter and not the timer (review
+       4.2, finding 3).
      - The timer's trim was derived again with the switches and the gain
-       compensation in place: 40 segments and a 25.79 um trim per side
-       (design note 4.8).
+       compensation in place: 40 segments and a 25.79 um trim per side (design
+       note 4.8).
      - cutoff and calibration_code rows (run C13), the crossings (run X9).
-     - @@CUTOFF. The crossings end on the ideal code except ss, -40 C, low
-       passives (one code high, 1.9640 MHz, run X9).
+     - C13: the ideal code at every corner, 2.0134, 1.9949 and 1.9809 MHz at
+       tt, ss_1v70_m40c and ff_1v90_105c; the ten seeds 2.0119 to 2.0174 MHz.
+       The crossings end on the ideal code except ss, -40 C, low passives (one
+       code high, 1.9640 MHz, run X9).
    * - 5
      - Minor: the branch switches' Ron over R (review 4.2).
-     - Fingers scaled as 1/R, so Ron over R is the same in every branch
-       within 0.03 %, and the shorter branches have twice the fingers of
-       the two-unit branch.
-     - branch_switch row at the three corners (run C13) and the crossings
-       (run J13).
-     - 0.27 to 0.33 % at the corners, at most 0.44 % at the crossings
-       (ss, 1.7 V, 105 C), against 0.5 %.
+     - Fingers scaled as 1/R, so Ron over R is the same in every branch within
+       0.03 %, and the shorter branches have twice the fingers of the two-unit
+       branch.
+     - branch_switch row at the three corners (run C13) and the crossings (run
+       J13).
+     - 0.27 to 0.33 % at the corners, at most 0.44 % at the crossings (ss, 1.7
+       V, 105 C), against 0.5 %.
    * - 6
-     - Minor: the held code's step at done moves the integrators' state by
-       up to a third (review 4.2).
+     - Minor: the held code's step at done moves the integrators' state by up
+       to a third (review 4.2).
      - The settling is a datasheet figure.
      - Code step 15 to 16 at done with a 200 kHz tone (run Z1).
-     - @@SETTLE.
+     - Z1: within 1 mV of the settled output 1.16 to 1.74 us after the step,
+       from a peak difference of 188 to 193 mV.
    * - 7
      - Minor: a fixed Rc leaves about +/-0.2 dB of ripple spread.
      - The ripple row binds in the 2 MHz mode; the other modes' ripple is
        printed.
      - cal bench at the corners (run C13) and crossings (run X9).
-     - @@RIPPLE.
+     - C13: 0.514 to 0.532 dB at 2 MHz, 0.511 to 0.519 dB at 1 MHz, 0.511 to
+       0.551 dB at 4 MHz. X9: at most 0.562 dB at 2 MHz, 0.715 dB at 4 MHz.
 
 8.2 Findings on the new blocks
 ------------------------------
@@ -726,41 +734,37 @@ ones left open, the second the findings that the new blocks brought.
      - Cause
      - State
    * - 1
-     - The mode ratio misses its 0.5 % at three of the four crossings:
-       -1.55 to +1.72 % at 4 MHz and -0.89 to +0.82 % at 1 MHz (run X9).
-       The cut-offs there stay within 5 % (0.990 to 1.008 and 3.867 to
-       4.120 MHz).
-     - The gain compensation is a fixed capacitance, while the error that
-       it takes back is G / wt, and it acts against the bank at the
-       calibrated code. The locked corners pair high passives with a slow
-       OTA and low passives with a fast one, and their errors cancel; the
-       crossings pair them the other way.
+     - The mode ratio misses its 0.5 % at three of the four crossings: -1.55 to
+       +1.72 % at 4 MHz and -0.89 to +0.82 % at 1 MHz (run X9). The cut-offs
+       there stay within 5 % (0.990 to 1.008 and 3.867 to 4.120 MHz).
+     - The gain compensation is a fixed capacitance, while the error that it
+       takes back is G / wt, and it acts against the bank at the calibrated
+       code. The locked corners pair high passives with a slow OTA and low
+       passives with a fast one, and their errors cancel; the crossings pair
+       them the other way.
      - Open, in signoff/pending as a project row. A compensation that is a
        fixed share of the bank, or an OTA bias whose bandwidth follows the
        filter's RC, would follow both; neither is built.
    * - 2
-     - INT3 at code 31 keeps 57.2 deg of differential margin in the 4 MHz
-       mode at ss, -40 C, low passives (60.0 deg at 2 MHz, run X9).
-     - The gain compensation couples each output back into the opposite
-       virtual ground; without it the same case keeps 65.5 and 63.1 deg
-       (run J15). A 10 kohm resistor in series with it moved the 4 MHz
-       ratio by up to 1.6 % at the code of each corner (run J16) and was
-       not kept.
-     - Open, in signoff/pending as a project row. The locked corners keep
-       @@MARGIN.
+     - INT3 at code 31 keeps 57.2 deg of differential margin in the 4 MHz mode
+       at ss, -40 C, low passives (60.0 deg at 2 MHz, run X9).
+     - The gain compensation couples each output back into the opposite virtual
+       ground; without it the same case keeps 65.5 and 63.1 deg (run J15). A 10
+       kohm resistor in series with it moved the 4 MHz ratio by up to 1.6 % at
+       the code of each corner (run J16) and was not kept.
+     - Open, in signoff/pending as a project row. The locked corners keep 64.29
+       deg at 4 MHz and 66.66 deg at 2 MHz at worst (run C13).
    * - 3
-     - The branch switch's Ron over R is worst hot, not at ss, -40 C,
-       where the plan puts it: 0.61 % at ss, 1.7 V, 105 C with the first
-       sizes (run X8).
+     - The branch switch's Ron over R is worst hot, not at ss, -40 C, where the
+       plan puts it: 0.61 % at ss, 1.7 V, 105 C with the first sizes (run X8).
      - The low-Vt switch's mobility falls faster with temperature than its
        threshold does.
-     - Repaired: fingers 1.36 times wider (design note 4.9), 0.44 % at
-       worst.
+     - Repaired: fingers 1.36 times wider (design note 4.9), 0.44 % at worst.
    * - 4
-     - In the 1 and 4 MHz modes the budget, with the mode ratio's 0.5 %,
-       comes to 5.1 % against 5 %.
-     - The plan's budget for the modes adds the ratio to the 2 MHz budget
-       of 4.6 %.
-     - Open. The rows are met with the simulated ratios (at most 0.38 %
-       at the corners, run C13), and the datasheet's recalibration rule
-       leaves no temperature margin in those modes.
+     - In the 1 and 4 MHz modes the budget, with the mode ratio's 0.5 %, comes
+       to 5.1 % against 5 %.
+     - The plan's budget for the modes adds the ratio to the 2 MHz budget of
+       4.6 %.
+     - Open. The rows are met with the simulated ratios (at most 0.38 % at the
+       corners, run C13), and the datasheet's recalibration rule leaves no
+       temperature margin in those modes.

@@ -4,11 +4,14 @@ Costif is a fully differential third-order Chebyshev active-RC low-pass filter
 in SKY130, with a 2.00 MHz cut-off (-3 dB) and 0.5 dB ripple, for the
 anti-alias front end of a fast ADC channel. It runs from 1.7 to 1.9 V over
 -40 to 105 C. A self-referenced replica RC timer, timed against the 26 MHz
-clock, and a 5-bit successive-approximation search of the shared
+clock, and a 5-bit successive-approximation search of the
 capacitor-bank code hold the cut-off over process, voltage and temperature
 without an accurate reference. The technique follows the fully differential RC
 calibrator of I. Nam et al., "A Fully Differential RC Calibrator for Accurate
 Cut-off Frequency of a Programmable Channel Selection Filter", Section II.
+Two pins select a cut-off of 1.00, 2.00 or 4.00 MHz by switching resistor
+branches, so one calibration serves all three, and the filter holds the code
+of the last calibration while a new one runs.
 
 Every block is a transistor schematic except the timer core and the bank
 pair (both capacitor banks of one integrator), which are drawn in Magic on one
@@ -22,7 +25,7 @@ wherever they appear. The calibration logic is co-simulated.
    inp/inn -->| INT1 (lossy) <--> INT2 <--> INT3 (lossy)                      |--> outp/outn
               | ota + bank_pair   ota + bank_pair   ota + bank_pair (drawn)   |    (ADC: 2 pF per
               +-------------------------------^-------------------------------+     side, 20 kohm)
-                                              | code[4:0], shared
+                                              | filter_code[4:0], held
    clk 26 MHz -->+-------------+  code, phases, timer_en  +----------------------+
    target[7:0] ->| costif_cal  |------------------------->| timer                |
    rst_n, start->| (logic)     |<-------------------------| timer_core (drawn):  |
@@ -31,6 +34,7 @@ wherever they appear. The calibration logic is co-simulated.
                                                           | comparator           |
                                                           +----------------------+
    ibias 10 uA ----> bias: mirrors to each block, vcm = vdd/3 from a divider
+   bw[1:0] --------> mode_select: branch switches of every filter resistor
 ```
 
 The blocks are described in the following table.
@@ -41,12 +45,14 @@ The blocks are described in the following table.
 | bank_pair | circuits/bank_pair.spice, layout/bank_pair.tcl | Drawn leaf: both banks of one integrator on the timer's array (layout/unit_array.tcl), 26 fixed units per side behind an always-on switch and 31 binary-switched MIM units with NMOS switches on the virtual-ground side, and the phase-lead resistor Rc of 332 ohm per side (eight strips) between the virtual ground and the array |
 | comparator | circuits/comparator.spice | Continuous-time comparator, PMOS input, untrimmed offset |
 | bias | circuits/bias.spice | 10 uA mirrored to each block, vcm = vdd/3 from a poly divider |
-| timer_core | circuits/timer_core.spice, layout/timer_core.tcl | Drawn leaf: both unit arrays in one common-centroid array with code switches and inverters (layout/unit_array.tcl), 25.5 fixed units per side, the interdigitated resistor strings (42 segments of 10.0 kohm and a 1.25 um trim per side), the Vr divider with taps at vdd/2 and vdd/6, the switched RC that damps the OTA's unity-gain loop, and every switch on their nets |
+| timer_core | circuits/timer_core.spice, layout/timer_core.tcl | Drawn leaf: both unit arrays in one common-centroid array with code switches and inverters (layout/unit_array.tcl), 25.5 fixed units per side, the interdigitated resistor strings (40 segments of 10.0 kohm and a 25.79 um trim per side), the Vr divider with taps at vdd/2 and vdd/6, the switched RC that damps the OTA's unity-gain loop, and every switch on their nets |
 | timer_control | circuits/timer_control.spice | Break-before-make phase drivers, the damping RC's driver, start-up boost and the cross gate by integrate |
 | timer | circuits/timer.spice | Timer parent, not a listed cell: timer_core, timer_control, ota and comparator, with the wire estimates between them |
-| filter | circuits/filter.spice | Node-scaled leapfrog of three integrators, each an ota and a bank_pair, with the wire estimates between them |
-| costif | circuits/costif.spice | Analog top: filter, timer core and bias |
-| costif_cal | rtl/costif_cal.sv | 128-period cycles, counter, detector armed at period 24, MSB-first SAR, done |
+| mode_select | circuits/mode_select.spice | Bandwidth pins bw0 and bw1, each through its own inverter pair, decoded into the enables of the 1, 2 and 4 MHz branches |
+| mode_resistor, mode_resistor2 | circuits/mode_resistor.spice, circuits/mode_resistor2.spice | One filter resistor as three branches of identical units (one, one and two units of one or two segments) joined at the virtual ground by low-Vt NMOS switches with the same Ron over R in every branch; mode_resistor2 also carries the gain compensation, MIM capacitors from each branch to the integrator's opposite output |
+| filter | circuits/filter.spice | Node-scaled leapfrog of three integrators, each an ota and a bank_pair, with fourteen mode resistors, mode_select and the wire estimates between them |
+| costif | circuits/costif.spice | Analog top: filter, timer and bias, with the filter's held code (fcode0 to fcode4), the timer's trial code (code0 to code4) and the bandwidth pins on separate pins |
+| costif_cal | rtl/costif_cal.sv | 128-period cycles, counter, detector armed at period 24, MSB-first SAR, done, and filter_code, loaded only when done rises |
 
 ## 2. Results
 
