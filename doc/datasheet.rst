@@ -1038,15 +1038,15 @@ up (1.702 MHz), so the whole range of targets holds only near typical.
 The calibration logic goes through the kit's stock OpenROAD flow for
 sky130hd by one script (flow/config.mk with its SDC and a post-tree hook,
 ``make flow``). The flow repairs timing at the slow (ss, 100 C, 1.60 V) and
-fast (ff, -40 C, 1.95 V) corners of the standard cells. Synthesis gives 174
-cells. The routed block holds 200 cells besides 52 tap cells (34 flip-flops,
-a clock tree of 7 buffers and 1 inverter, and 25 repair buffers), 2054.5 um2
-of cells on a core of 4324 um2. The flow's ``make lvs`` fails as installed
-and is not used.
+fast (ff, -40 C, 1.95 V) corners of the standard cells. With the held
+filter code, synthesis gives 207 cells, 39 of them flip-flops. The routed
+block holds 236 cells besides 67 tap cells, 2394.8 um2 of cells on a core of
+4817.1 um2 (run C13). The flow's ``make lvs`` fails as installed and is not
+used.
 
 The routed database is timed with each corner's Liberty loaded alone, the
 26 MHz clock, a 5 % derate and propagated clocks, as the following table
-gives (run G1).
+gives (run C13).
 
 .. list-table::
    :header-rows: 1
@@ -1057,12 +1057,12 @@ gives (run G1).
      - Fast
      - Limit
    * - Setup slack (ns)
-     - 9.008
-     - 9.425
+     - 8.996
+     - 9.422
      - at least 0
    * - Hold slack (ns)
-     - 0.396
-     - 0.138
+     - 0.410
+     - 0.141
      - at least 0
    * - Detailed-route violations
      - 0
@@ -1071,7 +1071,7 @@ gives (run G1).
 
 The setup figure is set by the bound of a quarter period on timer_cross, the
 asynchronous comparator input, into its synchroniser. The worst path between
-registers has 25.6 ns of slack at slow. The timing uses the flow's typical
+registers had 25.6 ns of slack at slow before the held code (run G1). The timing uses the flow's typical
 parasitic extraction at both corners.
 
 10. Bandwidth modes

@@ -718,6 +718,18 @@ only, sets the operating point at the crossing's balance, and with the
 code-0 array it resonates near 70 Hz, below the sweep's 1 kHz start. The
 integrate cases at codes 0 and 31 are now in the bench's worst case.
 
+6.7 Fault patches stale after a resize
+--------------------------------------
+
+Run C13, the whole CI on a fresh clone, ended in SIGNOFF FAIL for costif with
+every spec row met: the patches of the faults filter_segment_length and
+branch_mode_bit no longer applied. They had been made against the filter's
+instance lines before the branch switches grew (design note 4.9), which
+changed the finger width on those lines. Both patches were made again from
+the landed filter.spice, and a faults-only run caught both, the mode ratio
+at -8.1 to -8.5 % and the cut-off at 1.73 to 1.76 MHz (run F5).
+
+
 7. Model
 ========
 

@@ -56,104 +56,131 @@ The blocks are described in the following table.
 
 ## 2. Results
 
-The figures below are from run C11, the whole CI on a fresh clone with an
-empty HOME, which ended in SIGNOFF PASS for signoff/timer_core.toml,
-signoff/bank_pair.toml and signoff/costif.toml, with all five planted faults
-caught. The timer core and the three bank pairs are simulated from their
-capacitance extractions in every bench that holds them (cal, thd, top,
-stability, model, array_match and the timer bench); the OTA, comparator,
-bias and timer control are schematics with estimated wire loads, and
-filter.spice holds the wire estimates between the bank pairs, the OTAs and
-the resistors. The Source column says which. signoff's own table marks each
-row "met on the schematic" because some cells are schematics. The typical
-figure is at tt (1.8 V, 27 C), and the worst is over tt, ss_1v70_m40c and
-ff_1v90_105c where the row names all three.
+The figures below are from run C13, the whole CI on a fresh clone with an
+empty HOME. Its spec check met every row of signoff/costif.toml, and the
+timer core and bank pair configurations ended in SIGNOFF PASS; two fault
+patches no longer applied (design note 6.7), and run C14, the whole CI again
+after they were made anew, @@C14. The timer core and the three bank pairs
+are simulated from their capacitance extractions in every bench that holds
+them (cal, thd, top, stability, model, drift, array_match and the timer
+bench); the OTA, comparator, bias, timer control and the mode blocks are
+schematics with estimated wire loads, and filter.spice holds the wire
+estimates between the bank pairs, the OTAs and the resistors. The Source
+column says which. signoff's own table marks each row "met on the schematic"
+because some cells are schematics. The typical figure is at tt (1.8 V,
+27 C), and the worst is over tt, ss_1v70_m40c and ff_1v90_105c where the row
+names all three.
 
 | Row | Limit | tt | Worst | Source | Run |
 |---|---|---|---|---|---|
-| cutoff (MHz) | 1.90 to 2.10 | 1.9915 | 2.0211 (ss) | extracted timer and bank_pair | C11 |
-| cutoff_mismatch, 10 seeds at tt (MHz) | 1.90 to 2.10 | 1.9885 to 2.0002 | 1.9885 | extracted timer and bank_pair | C11 |
-| passband_high (dB) | at most 1.0 | -0.0069 | 0.0030 (ss) | extracted bank_pair | C11 |
-| passband_low (dB) | at least -1.0 | -0.5666 | -0.5749 (ss) | extracted bank_pair | C11 |
-| stopband, attenuation at 6 MHz (dB) | at least 30 | 34.94 | 34.38 (ss) | extracted bank_pair | C11 |
-| thd, 1.0 Vppd at 200 kHz, ss only (dB) | at most -50 | not run at tt | -95.0 | extracted timer and bank_pair | C11 |
-| calibration_cycles | at most 5 | 5 | 5 | extracted timer | C11 |
-| calibration_code (LSB) | -1 to 1 | 0 | 0 | extracted timer and bank_pair | C11 |
-| noise, 10 kHz to 2 MHz, tt only (uVrms) | at most 150 | 84.1 | 84.1 | schematic bank_pair, by .noise | C11 |
-| power, tt only (mW) | at most 9.0 | 5.26 | 5.26 | extracted timer (off), schematic filter | C11 |
-| function_typical, gain at 2.00 MHz (dB) | -4.3 to -2.0 | -3.098 | -3.098 | extracted timer and bank_pair | C11 |
-| function, gain at 2.00 MHz (dB) | -4.3 to -2.0 | -3.098 | -2.748 (ss) | extracted timer and bank_pair | C11 |
-| stability_differential, filter and timer loops (deg) | at least 60 | 76.90 | 71.16 (ss) | extracted timer and bank_pair | C11 |
-| stability_common_mode (deg) | at least 45 | 81.28 | 78.96 (ff) | extracted timer and bank_pair | C11 |
-| startup, worst of ramp, split and alternate starts (us) | at most 10 | 1.297 | 1.566 (ss) | schematic | C11 |
-| timer_rc, crossing over the core's own R C (timer core's configuration) | 0.99 to 1.01 | 0.9927 | 0.9927 to 0.9930 at the three corners | extracted timer | C11 |
-| bank_pair_step, step between adjacent codes (bank pair's configuration, units) | 0.5 to 1.5 | 0.778 to 1.331 | 0.747 to 1.378 | extracted bank_pair | C11 |
-| array_match, filter side over timer side at every code (unit) | 0.4 to 0.6 | 0.459 to 0.482 | 0.458 to 0.485 | both extractions | C11 |
-| ripple, 10 kHz to 1.5 MHz, peak to peak (dB) | at most 0.6 | 0.560 | 0.578 (ss) | extracted bank_pair | C11 |
-| model_agreement, model's final code less the transistors' (LSB) | -1 to 1 | 0 | 0 | model from block runs on both extractions | C11 |
-| model_yield, stretch, 500 draws at tt (%) | at least 99 | 100 | | model | C11 |
-| logic_bench, failed checks | at most 0 | 0 | | Icarus, around the timer model | C11 |
-| logic_reset, unknown outputs | at most 0 | 0 | | Icarus | C11 |
-| flow_setup, worse of slow and fast (ns) | at least 0 | 9.008 (slow) | | routed logic, OpenROAD | C11 |
-| flow_hold, worse of slow and fast (ns) | at least 0 | 0.138 (fast) | | routed logic, OpenROAD | C11 |
-| flow_route, detailed-route violations | at most 0 | 0 | | routed logic, OpenROAD | C11 |
+| cutoff (MHz) | 1.90 to 2.10 | 2.0134 | 1.9809 (ff) | extracted timer and bank_pair | C13 |
+| cutoff_mismatch, 10 seeds at tt (MHz) | 1.90 to 2.10 | 2.0119 to 2.0174 | 2.0174 | extracted timer and bank_pair | C13 |
+| passband_high (dB) | at most 1.0 | -0.0068 | 0.0039 (ss) | extracted bank_pair | C13 |
+| passband_low (dB) | at least -1.0 | -0.5248 | -0.5359 (ff) | extracted bank_pair | C13 |
+| stopband, attenuation at 6 MHz (dB) | at least 30 | 34.45 | 34.45 (tt) | extracted bank_pair | C13 |
+| thd, 1.0 Vppd at 200 kHz, ss only (dB) | at most -50 | not run at tt | -102.2 | extracted timer and bank_pair | C13 |
+| calibration_cycles | at most 5 | 5 | 5 | extracted timer | C13 |
+| calibration_code (LSB) | -1 to 1 | 0 | 0 | extracted timer and bank_pair | C13 |
+| noise, 10 kHz to 2 MHz, tt only (uVrms) | at most 150 | 84.1 | 84.1 | schematic bank_pair, by .noise | C13 |
+| power, tt only (mW) | at most 9.0 | 5.26 | 5.26 | extracted timer (off), schematic filter | C13 |
+| function_typical, gain at 2.00 MHz (dB) | -4.3 to -2.0 | -2.844 | -2.844 | extracted timer and bank_pair | C13 |
+| function, gain at 2.00 MHz (dB) | -4.3 to -2.0 | -2.844 | -2.844 (tt) | extracted timer and bank_pair | C13 |
+| stability_differential, filter and timer loops (deg) | at least 60 | 71.04 | 66.66 (ff) | extracted timer and bank_pair | C13 |
+| stability_common_mode (deg) | at least 45 | 81.28 | 78.84 (ff) | extracted timer and bank_pair | C13 |
+| startup, worst of ramp, split and alternate starts (us) | at most 10 | 1.189 | 1.445 (ss) | schematic | C13 |
+| timer_rc, crossing over the core's own R C (timer core's configuration) | 0.99 to 1.01 | 0.9927 | 0.9927 to 0.9930 at the three corners | extracted timer | C13 |
+| bank_pair_step, step between adjacent codes (bank pair's configuration, units) | 0.5 to 1.5 | 0.778 to 1.331 | 0.747 to 1.378 | extracted bank_pair | C13 |
+| array_match, filter side over timer side at every code (unit) | 0.4 to 0.6 | 0.459 to 0.482 | 0.458 to 0.485 | both extractions | C13 |
+| ripple, 10 kHz to 1.5 MHz, peak to peak (dB) | at most 0.6 | 0.518 | 0.532 (ss) | extracted bank_pair | C13 |
+| branch_switch, Ron over its branch (%) | at most 0.5 | 0.281 | 0.327 (ff) | schematic | C13 |
+| mode1_cutoff (MHz) | 0.95 to 1.05 | 1.0060 | 0.9929 (ff) | extracted timer and bank_pair | C13 |
+| mode4_cutoff (MHz) | 3.80 to 4.20 | 4.0325 | 3.9484 (ff) | extracted timer and bank_pair | C13 |
+| mode1_ratio, against half the 2 MHz cut-off (%) | -0.5 to 0.5 | -0.066 | -0.368 (ss) | extracted bank_pair | C13 |
+| mode4_ratio, against twice the 2 MHz cut-off (%) | -0.5 to 0.5 | +0.142 | +0.382 (ss) | extracted bank_pair | C13 |
+| mode1_passband_high, low, 10 kHz to 0.75 MHz (dB) | -1.0 to 1.0 | +0.037, -0.475 | +0.044 (ss), -0.483 (ff) | extracted bank_pair | C13 |
+| mode4_passband_high, low, 10 kHz to 3 MHz (dB) | -1.0 to 1.0 | -0.095, -0.611 | -0.076 (ss), -0.628 (ff) | extracted bank_pair | C13 |
+| mode1_stopband, at 3 MHz (dB) | at least 30 | 34.67 | 34.67 (tt) | extracted bank_pair | C13 |
+| mode4_stopband, at 12 MHz (dB) | at least 30 | 33.93 | 33.66 (ss) | extracted bank_pair | C13 |
+| mode4_stability_differential, filter loops (deg) | at least 60 | 67.42 | 64.29 (ss) | extracted bank_pair | C13 |
+| mode4_stability_common_mode (deg) | at least 45 | 81.45 | 78.83 (ff) | extracted bank_pair | C13 |
+| mode1_startup, mode4_startup (us) | at most 10 | 2.535, 1.129 | 3.077 (ss), 1.143 (ff) | schematic | C13 |
+| mode1_power, mode4_power, tt only (mW) | at most 9.0 | 5.26, 5.26 | | extracted timer (off), schematic filter | C13 |
+| mode1_noise to 1 MHz, mode4_noise to 4 MHz, tt only (uVrms) | at most 150 | 75.8, 98.5 | | schematic bank_pair, by .noise | C13 |
+| drift_cold, drift_hot, stretch, code found at tt, at -40 and 105 C (%) | none | +3.43, -3.81 | | extracted timer and bank_pair | C13 |
+| model_agreement, model's final code less the transistors' (LSB) | -1 to 1 | 0 | 0 | model from block runs on both extractions | C13 |
+| model_filter, model_filter_mode1, model_filter_mode4, worst of 32 codes (%) | at most 1.0 | 0.123, 0.098, 0.115 | 0.143, 0.114, 0.413 | model and both extractions | C13 |
+| model_yield, stretch, 500 draws at tt (%) | at least 99 | 99.8 | | model | C13 |
+| logic_bench, failed checks | at most 0 | 0 | | Icarus, around the timer model | C13 |
+| logic_reset, unknown outputs | at most 0 | 0 | | Icarus | C13 |
+| flow_setup, worse of slow and fast (ns) | at least 0 | 8.996 (slow) | | routed logic, OpenROAD | C13 |
+| flow_hold, worse of slow and fast (ns) | at least 0 | 0.141 (fast) | | routed logic, OpenROAD | C13 |
+| flow_route, detailed-route violations | at most 0 | 0 | | routed logic, OpenROAD | C13 |
 
-The rows bank_pair_step, array_match and ripple are the project's own,
-beyond the specification. The ripple row was a stretch row until the ripple
-was met at the three corners and the four crossings, and now binds.
+Every row from bank_pair_step on, except the specification's model, logic and
+flow rows, is the project's own, beyond the specification. The drift rows
+are stretch rows with no bound, and two goals with no bound record their
+figures in every run. The ripple row was a stretch row until the ripple was
+met at the three corners and the four crossings, and now binds.
 
 The stability rows take the worst of every OTA in every feedback
 configuration: the three integrators at codes 0 and 31, and the timer held in
-discharge, in precharge and in integrate at codes 0 and 31. The worst
-differential loop is INT3 at code 31 at tt and ss_1v70_m40c and the timer in
-integrate at code 31 at ff_1v90_105c (71.24 deg); the timer's unity-gain
-cases keep at least 78.7 deg. All ten mismatch seeds of the cutoff_mismatch
-row, and the twelve seeds of run M2 that CI does not use, end on code 12, the
-ideal code (M2: 1.9856 to 1.9952 MHz); before the bank pair, five of twelve
-such seeds ended one code low (design review, section 7).
+discharge, in precharge and in integrate at codes 0 and 31; the 4 MHz rows
+take the integrators again with the halved resistors. The worst differential
+loop is INT3 at code 31. All ten mismatch seeds of the cutoff_mismatch row end
+on code 13, the ideal code.
 
-THD at ss is -95.0 dB in simulation, where ngspice's res_high_po has no
+THD at ss is -102.2 dB in simulation, where ngspice's res_high_po has no
 voltage coefficient. The floor of the tone chain with a linear ladder in
 place of the filter is -110.1 dB at ss_1v70_m40c (run F1). The kit's own
 voltage-coefficient terms, which its model leaves commented out, would
 bring THD to about -62 dB if taken at face value (-61.71 dB in the scratch
-run H1, against -99.92 dB without them), within the -50 dB limit; design
-note 4.6 gives the estimate and why it is likely pessimistic.
+run H1 before the modes, against -99.92 dB without them), within the -50 dB
+limit; design note 4.6 gives the estimate and why it is likely pessimistic.
 
-The calibration's effect, from the cal bench of run C11 (cut-off at the reset
+The calibration's effect, from the cal bench of run C13 (cut-off at the reset
 code 16, then at the final code):
 
 | Corner | At code 16 (MHz) | Final code | Ideal code | Calibrated (MHz) |
 |---|---|---|---|---|
-| tt | 1.8103 (-9.5 %) | 12 | 12 | 1.9915 (-0.43 %) |
-| ss_1v70_m40c | 1.4579 (-27.1 %) | 4 | 4 | 2.0211 (+1.05 %) |
-| ff_1v90_105c | 2.2892 (+14.5 %) | 22 | 22 | 2.0135 (+0.67 %) |
+| tt | 1.8714 (-6.4 %) | 13 | 13 | 2.0134 (+0.67 %) |
+| ss_1v70_m40c | 1.5070 (-24.7 %) | 6 | 6 | 1.9949 (-0.26 %) |
+| ff_1v90_105c | 2.3696 (+18.5 %) | 24 | 24 | 1.9809 (-0.96 %) |
 
-The crossing run X7 (both extractions, all at 1.7 V) gives:
+The crossing run X9 (both extractions, all at 1.7 V, outside CI) gives:
 
-| Crossing | At code 16 (MHz) | Final code (ideal) | Calibrated (MHz) | passband_high, passband_low (dB) | Ripple (dB) | Worst differential, common-mode margin (deg) | settle_us | array_match (unit) |
+| Crossing | At code 16 (MHz) | Final code (ideal) | Calibrated (MHz) | 1 MHz, 4 MHz (MHz) | Mode ratio 1 MHz, 4 MHz (%) | Ripple 2, 4 MHz (dB) | Worst differential margin 2, 4 MHz (deg) | Start-up, worst mode (us) |
 |---|---|---|---|---|---|---|---|---|
-| ff, 105 C, high passives | 1.3317 | 2 (2) | 1.9894 | +0.048, -0.532 | 0.581 | 85.1, 83.5 | 1.657 | 0.459 to 0.480 |
-| ss, -40 C, low passives | 2.5050 | 27 (27) | 1.9886 | -0.024, -0.613 | 0.589 | 64.3, 74.4 | 1.143 | 0.458 to 0.485 |
-| ss, 105 C | 1.7442 | 11 (11) | 1.9819 | -0.005, -0.563 | 0.559 | 72.0, 80.4 | 1.276 | 0.459 to 0.482 |
-| ff, 105 C | 1.7122 | 10 (10) | 1.9956 | -0.007, -0.549 | 0.542 | 78.2, 81.3 | 1.304 | 0.459 to 0.482 |
+| ff, 105 C, high passives | 1.3747 | 3 (3) | 2.0252 | 1.0036, 4.1201 | -0.893, +1.721 | 0.558, 0.715 | 78.2, 73.9 | 3.340 |
+| ss, -40 C, low passives | 2.5828 | 29 (28) | 1.9640 | 0.9901, 3.8671 | +0.820, -1.552 | 0.562, 0.613 | 60.0, 57.2 | 1.830 |
+| ss, 105 C | 1.8013 | 12 (12) | 1.9881 | 0.9933, 3.9885 | -0.072, +0.311 | 0.514, 0.504 | 67.8, 64.7 | 2.588 |
+| ff, 105 C | 1.7706 | 11 (11) | 2.0220 | 1.0083, 4.0679 | -0.271, +0.588 | 0.507, 0.609 | 72.9, 69.8 | 2.631 |
 
-At high passives code 0 gives 2.1478 MHz, so the bank has two codes below
-the search's result there, and at low passives code 31 gives 1.8626 MHz, four
-codes above it. The worst loop at the crossings is the timer's OTA in
-integrate at code 31, at ss, -40 C, low passives (64.3 deg; 63.7 to 64.9 deg
-over ten mismatch seeds there, run K4).
+At the crossings the mode ratio misses the project's 0.5 % at three corners,
+and INT3's differential margin in the 4 MHz mode falls to 57.2 deg at ss,
+-40 C, low passives. Both stand open in signoff/pending, and the design
+review (section 8.2) gives their causes. The cut-offs of every mode stay
+within 5 % there, and the common-mode margins at least 74.4 deg.
 
 ![Calibrated response at the three corners](doc/plots/response.png)
 
 The plot above was made by measure/plot_response.py (`make plots`) from the
-cal bench's AC responses of run C11, on both extractions, at the final code
+cal bench's AC responses of run C13, on both extractions, at the final code
 (solid) and at the reset code (dashed), beside the ideal third-order 0.5 dB
 Chebyshev response scaled to 2.00 MHz (dotted). The datasheet compares each
 corner's calibrated response with the ideal one at its own cut-off
 (doc/plots/chebyshev.png): from 10 kHz to 1.5 MHz it lies within 0.29 dB of
-the ideal at every corner and crossing, against 0.41 to 0.63 dB above it at
-1.5 MHz before the phase lead.
+the ideal at every corner and crossing (runs C13 and X9).
+
+![Response in each bandwidth mode](doc/plots/modes.png)
+
+The plot above was made by measure/plot_modes.py (`make plots`) from run
+C13: the three modes at the code of one 2 MHz calibration at each corner.
+bw[1:0] = 01 selects 1 MHz, 00 and 11 select 2 MHz, 10 selects 4 MHz. The
+datasheet (sections 10 and 11) gives the modes' figures, the settling after
+a mode change (at most 0.34 us to 4 MHz and 2.16 us to 1 MHz, run Z2) and
+after the held code's step at done (at most 1.74 us, run Z1), the drift and
+the recalibration rule: after every 5 C of change in the 2 MHz mode, from the
+budget's 0.4 % margin and the worst slope of -0.069 %/C (runs C13 and D4).
 
 ![Timer core layout](doc/plots/timer_core_layout.png)
 
@@ -162,60 +189,55 @@ The timer core (layout/timer_core.tcl, `make layout`, picture by
 11 slots, both sides interleaved and bits 1 to 4 point-symmetric about the
 centre, with dummy slots inside and a ring of dummies), the damping RC's 4 by
 4 block of 25 um MIM units beside it, the bus field, the row of switches and
-code inverters in their guard rings, and the resistor band (84
+code inverters in their guard rings, and the resistor band (80
 interdigitated strips with end dummies, the trims, the divider and its match
 unit, and the damping resistor). The unit pitch is 17.2 um by 11.0 um. Its
-area is 81471 um2 (run C11).
+area is 81471 um2 (run C13).
 
 ![Bank pair layout](doc/plots/bank_pair_layout.png)
 
 The bank pair (layout/bank_pair.tcl) holds both banks of one integrator on
 the same array, slot map, tracks, switch row and bus field, 47614 um2 (run
-C11). The array, its switch row and the bus field of both blocks are drawn by
+C13). The array, its switch row and the bus field of both blocks are drawn by
 one procedure file, layout/unit_array.tcl, so that a change reaches both
 arrays. Both blocks pass DRC in the kit's KLayout deck and in Magic's full
-rules and match in LVS (run C11).
+rules and match in LVS (run C13). The filter's resistor network and the
+mode blocks are not drawn yet.
 
 In the 100-sample timer mismatch run T9 (`make timer-mismatch`, tt, on the
-extraction) the first crossing at code 12 lies from 76.92 to 77.73 clock
-periods (sigma 0.148 period), so the count's threshold of 78 lies 0.73
-period above the mean, against 0.15 period before the second trim (run T4,
-77.53 to 78.19). Over each sample's own R C the crossing lies from 0.9878 to
-0.9977, mean 0.9923, with a sigma of 0.00185 (3 sigma 0.56 %), against 0.58 %
-for the budget's random terms that the timer alone carries (comparator
-offset and the OTA's residue after storage). One sample lies below the
-timer_rc row's 0.99, a row that is judged at nominal only. The ratio moves by
--0.0017 per millivolt of the OTA's held offset (sigma 0.77 mV) and by
-+0.0016 per millivolt of the comparator's input at its decision (sigma
-0.77 mV). R varies by 0.24 % and C by 0.02 % over the samples.
+extraction, before this trim) the first crossing at code 12 lies from 76.92
+to 77.73 clock periods (sigma 0.148 period). Over each sample's own R C the
+crossing lies from 0.9878 to 0.9977, mean 0.9923, with a sigma of 0.00185
+(3 sigma 0.56 %), against 0.58 % for the budget's random terms that the
+timer alone carries (comparator offset and the OTA's residue after storage).
+One sample lies below the timer_rc row's 0.99, a row that is judged at
+nominal only.
 
-The longest bench is thd at ss_1v70_m40c. The whole of `.ci/run` on a fresh
-clone with an empty HOME took 22 min 29 s in run C11 (01:42:15 to 02:04:44,
-from its start to its last line), with two ngspice runs of the scratch THD
-run H1 beside it, against the 30 minutes that CI aims at. The costif
-configuration's spec check took 1004 s and its faults 271 s. Run C12, the
-whole CI again on the final commit with the machine otherwise idle, took
-19 min 31 s, ended in SIGNOFF PASS for all three configurations with every
-fault caught, and printed the same values.csv as C11 in each.
+@@CITIME
 
 The real-number model (model/, measure/model.py) takes every parameter from
 block runs at the corner on both extractions, runs the logic unchanged, and
-ends on the transistors' final code at all three corners (12, 4 and 22, run
-C11), its crossings within 0.08 clock period of theirs. In 500 fixed-seed
-draws of the kit's process and mismatch statistics, supply and temperature
-(run C11), every calibrated cut-off lies within 3 % of 2.00 MHz (-1.77 to
-+2.21 %). The logic routes in the stock sky130hd OpenROAD flow with 9.01 ns
-of setup and 0.138 ns of hold slack at its slow and fast corners and no route
-violation (run C11). The datasheet, doc/datasheet.rst, gives the
+ends on the transistors' final code at all three corners (13, 6 and 24, run
+C13), its crossings within 0.08 clock period of theirs; its filter takes a
+slope and shift in each mode and the held code as the logic gives it. In 500
+fixed-seed draws of the kit's process and mismatch statistics, supply and
+temperature (run C13), 499 calibrated cut-offs lie within 3 % of 2.00 MHz
+(-1.16 to +3.09 %). The logic routes in the stock sky130hd OpenROAD flow with
+9.00 ns of setup and 0.141 ns of hold slack at its slow and fast corners and
+no route violation (run C13). The datasheet, doc/datasheet.rst, gives the
 distributions, the cut-off before and after calibration at every corner and
 crossing, the comparison with the ideal Chebyshev, the target sweep and the
 plots.
 
-The planted faults are ota_source_length (the power row, 54.7 mW),
-filter_segment_length (a slip of four filter resistors that the cutoff row
-catches, 1.74 to 1.77 MHz), count_at_target (the logic bench, 48 failed
-checks), array_slot (the timer core's LVS) and bank_pair_slot (the bank
-pair's LVS), all caught in run C11. `signoff/pending` is empty.
+The planted faults are ota_source_length (the power row), count_at_target
+(the logic bench), filter_segment_length (a slip of four filter resistors
+that the cutoff row catches, 1.73 to 1.76 MHz), branch_mode_bit (one branch
+switch on the 1 MHz enable instead of the 4 MHz one, which the mode4_ratio
+row catches at -8.1 to -8.5 % while the 2 MHz mode is untouched), array_slot
+(the timer core's LVS) and bank_pair_slot (the bank pair's LVS). Run F5
+caught the two filter faults after their patches were made again, and @@FAULTS.
+`signoff/pending` holds two project rows, the crossings' misses above,
+which no configuration judges.
 
 ## 3. Runs
 
@@ -278,7 +300,26 @@ The figures in this file and in doc/ name one of these runs.
 | C12 | `.ci/run` on a fresh clone (`mktemp -d`, `HOME` empty, a copy of shared beside it) after the review's corrections of comments and the fault's text; SIGNOFF PASS for timer_core, bank_pair and costif, all five faults caught, the same values.csv as C11; 19 min 31 s | 2026-12-24 02:25:50 to 02:45:21 | e1ab123 |
 | W2 | `make target-sweep`, with bank_pair's extraction, then `make model-plots` with the yield run of C11 | 2026-12-24 02:13 to 02:15 | the tree of 406e292 |
 | T9 | `make timer-mismatch` (100 samples at tt on the extraction) | 2026-12-24 02:07 to 02:17 | d1429c8 (circuits as 7d79172 but for comments) |
-
+| J1 | `signoff sim signoff/costif.toml filter --corner C --samples 0 -j 1` at the three corners, every resistor split into switched branches, no gain compensation | 2026-12-24 03:13 | the work tree that became aaa9840 |
+| J2 | a scratch copy of the filter bench (build/scratch, not kept) at the codes that calibration finds at each corner (4, 12 and 22), with the first gain compensation from wt = 2 pi 120 MHz; the filter bench itself at code 12 the same way | 2026-12-24 03:15 to 03:16 | the work tree that became aaa9840 |
+| J3 | as J2, with the compensation 1.62 times the first | 2026-12-24 03:17 | the work tree that became aaa9840 |
+| J4 | as J2, with the compensation 1.53 times the first, then with the two-unit branch's capacitor at 0.82 of a unit | 2026-12-24 03:18 to 03:19 | aaa9840 |
+| J5 | `signoff sim signoff/costif.toml cal --corner tt --samples 0 -j 1`, with the trim of issue 12 | 2026-12-24 03:20 to 03:24 | the tree of aaa9840 with the cal bench's mode sweeps |
+| J6 | `signoff sim signoff/costif.toml cal --corner C --samples 0 -j 1` at the three corners, with 40 segments and a 25.79 um trim | 2026-12-24 03:26 to 03:30 | the work tree that became 4b9fc09 |
+| J7 | as J6, with the compensation 1.64 times the first (the landed size) | 2026-12-24 03:31 to 03:36 | 4b9fc09 |
+| J8 | `signoff sim signoff/costif.toml branch --corner C --samples 0 -j 1` at the three corners, first switch sizes | 2026-12-24 03:26 | the work tree that became 4b9fc09 |
+| J10, J11 | `signoff sim signoff/costif.toml thd --corner ss_1v70_m40c --samples 0 -j 1` and `... top --corner ss_1v70_m40c` | 2026-12-24 03:51 to 04:09 | d671e34 |
+| J13 | the branch bench at the three corners and `signoff sim benches/crossing.toml branch --samples 0 -j 4` at the four crossings, switches 1.36 times wider | 2026-12-24 04:25 | the work tree that became 4fc5f12 |
+| J14 | as J6, with the wider switches | 2026-12-24 04:25 to 04:29 | the work tree that became 4fc5f12 |
+| J15 | scratch copies of the stability bench (build/scratch, not kept) at ss, -40 C, low passives: one without the gain compensation's capacitors (1 um squares), one with the first switch sizes | 2026-12-24 04:49 to 04:55 | 0b607b2 |
+| J16 | scratch copies of the filter (build/scratch, not kept) with a 10 kohm strip in series with every compensation capacitor, the filter bench at the codes of J2 | 2026-12-24 04:58 | 0b607b2 |
+| X8 | `signoff sim benches/crossing.toml cal --samples 0 -j 4` and `... branch`, at the four crossings | 2026-12-24 04:14 to 04:25 | 31f4244 |
+| X9 | `signoff sim benches/crossing.toml BENCH --samples 0 -j 4` for cal, stability and startup at the four crossings | 2026-12-24 04:31 to 04:53 | 4fc5f12 |
+| D4 | `signoff sim signoff/costif.toml drift --corner C --samples 0 -j 1` at ss_1v70_m40c and ff_1v90_105c | 2026-12-24 04:59 to 05:01 | 0b607b2 |
+| Z1, Z2 | `signoff sim benches/settling.toml settling_code --samples 0 -j 3` and `... settling_mode`, as `make settling` does | 2026-12-24 05:05 to 05:07 | 0b607b2 |
+| C13 | `.ci/run` on a fresh clone (`mktemp -d`, `HOME` empty, a copy of shared beside it); SIGNOFF PASS for timer_core and bank_pair, costif SIGNOFF FAIL with all 45 spec items met and two fault patches that no longer applied (design note 6.7); 24 min 34 s | 2026-12-24 05:08:24 to 05:32:58 | a2c7c67 |
+| F5 | `signoff run signoff/costif.toml --only faults -j 8`, after the two patches were made again; every fault's row failed, and the clean reference run was stopped before its end | 2026-12-24 05:36:46 to 05:49 | the work tree of a2c7c67 that became 9ef7b79 |
+@@C14ROW
 ## 4. Tools
 
 The project needs `signoff`, the sign-off command of this machine. Its last
@@ -294,7 +335,8 @@ builds the logic's co-simulation image and its testbench from source
 (`make logic`), and the GDS of the timer core and the bank pair from their
 Magic scripts (`make layout`). `make plots` and `make model-plots` also need matplotlib,
 which CI does not use. `make target-sweep` runs the model's target sweep
-outside CI.
+outside CI, `make crossing` the crossing corners and `make settling` the
+settling after a code or mode step.
 
 ## 5. Set-up
 
