@@ -60,7 +60,10 @@ The figures below are from run C13, the whole CI on a fresh clone with an
 empty HOME. Its spec check met every row of signoff/costif.toml, and the
 timer core and bank pair configurations ended in SIGNOFF PASS; two fault
 patches no longer applied (design note 6.7), and run C14, the whole CI again
-after they were made anew, @@C14. The timer core and the three bank pairs
+after they were made anew, was cut off by a machine reset before its end.
+Run C15, the whole CI again on the same commit, ended in SIGNOFF PASS for
+all three configurations with all six faults caught, and its values.csv
+holds every figure below unchanged. The timer core and the three bank pairs
 are simulated from their capacitance extractions in every bench that holds
 them (cal, thd, top, stability, model, drift, array_match and the timer
 bench); the OTA, comparator, bias, timer control and the mode blocks are
@@ -213,7 +216,10 @@ timer alone carries (comparator offset and the OTA's residue after storage).
 One sample lies below the timer_rc row's 0.99, a row that is judged at
 nominal only.
 
-@@CITIME
+The whole CI took 21 min 32 s in run C15 (24 min 34 s in run C13, where
+two fault runs ended early on their patches), against the 30 minutes that
+it aims at. The costif spec check took 889 s of it and the four fault runs
+326 s.
 
 The real-number model (model/, measure/model.py) takes every parameter from
 block runs at the corner on both extractions, runs the logic unchanged, and
@@ -235,7 +241,8 @@ that the cutoff row catches, 1.73 to 1.76 MHz), branch_mode_bit (one branch
 switch on the 1 MHz enable instead of the 4 MHz one, which the mode4_ratio
 row catches at -8.1 to -8.5 % while the 2 MHz mode is untouched), array_slot
 (the timer core's LVS) and bank_pair_slot (the bank pair's LVS). Run F5
-caught the two filter faults after their patches were made again, and @@FAULTS.
+caught the two filter faults after their patches were made again, and run C15
+caught all six.
 `signoff/pending` holds two project rows, the crossings' misses above,
 which no configuration judges.
 
@@ -319,7 +326,8 @@ The figures in this file and in doc/ name one of these runs.
 | Z1, Z2 | `signoff sim benches/settling.toml settling_code --samples 0 -j 3` and `... settling_mode`, as `make settling` does | 2026-12-24 05:05 to 05:07 | 0b607b2 |
 | C13 | `.ci/run` on a fresh clone (`mktemp -d`, `HOME` empty, a copy of shared beside it); SIGNOFF PASS for timer_core and bank_pair, costif SIGNOFF FAIL with all 45 spec items met and two fault patches that no longer applied (design note 6.7); 24 min 34 s | 2026-12-24 05:08:24 to 05:32:58 | a2c7c67 |
 | F5 | `signoff run signoff/costif.toml --only faults -j 8`, after the two patches were made again; every fault's row failed, and the clean reference run was stopped before its end | 2026-12-24 05:36:46 to 05:49 | the work tree of a2c7c67 that became 9ef7b79 |
-@@C14ROW
+| C14 | `.ci/run` on a fresh clone (`HOME` empty, a copy of shared beside it); cut off by a machine reset during the costif spec check, with timer_core and bank_pair signed off; no verdict | 2026-12-24 06:07:29, last seen running at 06:37 | 27dd63f |
+| C15 | `.ci/run` on a fresh clone under /work/runs (`HOME` empty, a copy of shared beside it); SIGNOFF PASS for timer_core, bank_pair and costif, all six faults caught, the same values.csv as C13; 21 min 32 s | 2026-12-24 06:48:30 to 07:10:02 | 27dd63f |
 ## 4. Tools
 
 The project needs `signoff`, the sign-off command of this machine. Its last
