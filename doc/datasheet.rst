@@ -234,7 +234,7 @@ through 100 ohm with 0.5 ns edges, and the signal through 100 ohm per side.
      - 0
      - +0.2
      - V
-     - From the vcm pin in every bench; range from run N1
+     - From the vcm pin in every bench; range from run N3
 
 The input resistor of INT1 is 9.9 kohm per side, so that with the driving
 source's 100 ohm per side it gives the 10.0 kohm of the design. A source of
@@ -245,8 +245,9 @@ integrators' own resistors and arrays set.
 The input common mode enters the virtual grounds through the input and
 feedback resistors and moves the first OTA's input pair. The filter bench was
 run with the input common mode from 0.3 V below to 0.3 V above vcm at code 12
-at the three corners and at ss, -40 C, low passives (run N1). The following
-table gives the change against an input common mode at vcm.
+at the three corners and at ss, -40 C, low passives, in all three modes, with
+the branch switches in place (run N3). The following table gives the change
+of the 2 MHz mode's cut-off against an input common mode at vcm.
 
 .. list-table::
    :header-rows: 1
@@ -258,30 +259,35 @@ table gives the change against an input common mode at vcm.
      - Cut-off, +0.3 V (%)
      - Pair tail's headroom at +0.3 V (V)
    * - tt
-     - +0.07
-     - -0.10
+     - +0.08
+     - -0.11
      - -0.20
      - 0.440
    * - ss_1v70_m40c
-     - +0.11
-     - -0.23
-     - -0.53
+     - +0.13
+     - -0.26
+     - -0.58
      - 0.164
    * - ff_1v90_105c
-     - +0.06
+     - +0.07
      - -0.08
-     - -0.14
+     - -0.15
      - 0.744
    * - ss, 1.7 V, -40 C, low passives
-     - +0.14
-     - -0.29
-     - -0.65
+     - +0.17
+     - -0.32
+     - -0.71
      - 0.168
 
-From -0.3 V to +0.2 V the cut-off moves by at most 0.29 % and the DC gain by
-at most 0.007 dB. Above +0.2 V the first pair's tail runs out of headroom at
-ss, -40 C (0.164 V at +0.3 V, against 0.274 V at vcm), and the cut-off falls
-faster, so the datasheet's range ends at +0.2 V. The second and third
+From -0.3 V to +0.2 V the 2 MHz mode's cut-off moves by at most 0.32 % and
+the DC gain by at most 0.010 dB. The 4 MHz mode moves about twice as far
+(+0.36 to -0.59 % over the same range at ss, -40 C, low passives) and the
+1 MHz mode about half as far (+0.10 to -0.18 %), so the 4 MHz mode's ratio
+to the 2 MHz mode moves by up to 0.27 % of its 0.5 %; the mode rows are
+judged with the input common mode at vcm. Above +0.2 V the first pair's tail
+runs out of headroom at ss, -40 C (0.164 V at +0.3 V, against 0.274 V at
+vcm), and the cut-off falls faster (-1.27 % in the 4 MHz mode), so the
+datasheet's range ends at +0.2 V. The second and third
 integrators see their own outputs' common mode and do not move.
 
 Targets from 60 to 100 keep the code inside the bank at typical (section
@@ -1018,7 +1024,8 @@ the yield bench of run C13.
 
 The target pin scales the cut-off as 78/target. The sweep runs the model at
 targets 60 to 100 at each of the three corners after the model bench's block
-runs (``make target-sweep``, run W2, outside CI), on both extractions.
+runs (``make target-sweep``, run W3, outside CI), on both extractions, with
+the branch switches and the trim of the modes in place.
 
 .. figure:: plots/target_sweep.png
    :width: 800px
@@ -1026,11 +1033,11 @@ runs (``make target-sweep``, run W2, outside CI), on both extractions.
    Calibrated cut-off against the target at the three corners, through the
    model, with the ideal 2.00 MHz x 78 / target (dotted).
 
-The plot above was made by measure/plot_model.py from run W2. At tt every
-target from 60 to 100 lands inside the bank (codes 3 to 23). At
+The plot above was made by measure/plot_model.py from run W3. At tt every
+target from 60 to 100 lands inside the bank (codes 4 to 24). At
 ss_1v70_m40c with high passives the code saturates at 0 for targets up to
-67 (2.353 MHz), and at ff_1v90_105c with low passives at 31 from target 91
-up (1.702 MHz), so the whole range of targets holds only near typical.
+65 (2.489 MHz), and at ff_1v90_105c with low passives at 31 from target 89
+up (1.741 MHz), so the whole range of targets holds only near typical.
 
 9. Logic implementation
 =======================

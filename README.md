@@ -63,7 +63,7 @@ patches no longer applied (design note 6.7), and run C14, the whole CI again
 after they were made anew, was cut off by a machine reset before its end.
 Run C15, the whole CI again on the same commit, ended in SIGNOFF PASS for
 all three configurations with all six faults caught, and its values.csv
-holds every figure below unchanged. The timer core and the three bank pairs
+holds every figure below as run C13 gave it. The timer core and the three bank pairs
 are simulated from their capacitance extractions in every bench that holds
 them (cal, thd, top, stability, model, drift, array_match and the timer
 bench); the OTA, comparator, bias, timer control and the mode blocks are
@@ -327,7 +327,9 @@ The figures in this file and in doc/ name one of these runs.
 | C13 | `.ci/run` on a fresh clone (`mktemp -d`, `HOME` empty, a copy of shared beside it); SIGNOFF PASS for timer_core and bank_pair, costif SIGNOFF FAIL with all 45 spec items met and two fault patches that no longer applied (design note 6.7); 24 min 34 s | 2026-12-24 05:08:24 to 05:32:58 | a2c7c67 |
 | F5 | `signoff run signoff/costif.toml --only faults -j 8`, after the two patches were made again; every fault's row failed, and the clean reference run was stopped before its end | 2026-12-24 05:36:46 to 05:49 | the work tree of a2c7c67 that became 9ef7b79 |
 | C14 | `.ci/run` on a fresh clone (`HOME` empty, a copy of shared beside it); cut off by a machine reset during the costif spec check, with timer_core and bank_pair signed off; no verdict | 2026-12-24 06:07:29, last seen running at 06:37 | 27dd63f |
-| C15 | `.ci/run` on a fresh clone under /work/runs (`HOME` empty, a copy of shared beside it); SIGNOFF PASS for timer_core, bank_pair and costif, all six faults caught, the same values.csv as C13; 21 min 32 s | 2026-12-24 06:48:30 to 07:10:02 | 27dd63f |
+| C15 | `.ci/run` on a fresh clone under /work/runs (`HOME` empty, a copy of shared beside it); SIGNOFF PASS for timer_core, bank_pair and costif, all six faults caught, its values.csv holding every figure of the results table as C13 gave it; 21 min 32 s | 2026-12-24 06:48:30 to 07:10:02 | 27dd63f |
+| W3 | `make target-sweep` in C15's clone after its CI, then `make model-plots` with C15's yield run (the yield plot it remade was not copied; the committed one is from C13, whose model_yield figure C15 repeats) | 2026-12-24 07:13:29 to 07:16 | 27dd63f |
+| N3 | as N1, in C15's clone, with the branch switches in place, printing the three modes' cut-offs | 2026-12-24 07:13:29 to 07:14:34 | 27dd63f |
 ## 4. Tools
 
 The project needs `signoff`, the sign-off command of this machine. Its last
