@@ -1349,26 +1349,49 @@ every period that filter_code moves only at done or in reset (run C13).
 
 The step at done switches units in or out of every bank with their charge,
 so the integrators' state steps too. The following table gives the output's
-settling after filter_code steps from 15 to 16 (15 units out of about 43) at
-a peak of a 1.0 Vppd 200 kHz tone, against a copy of the filter that ran at
-code 16 from the start, to within 1 mV (run Z1, outside CI).
+settling after filter_code steps at a peak of a 1.0 Vppd 200 kHz tone,
+against a copy of the filter that ran at the new code from the start, to
+within 1 mV (run Z3, outside CI). The step from 15 to 16 toggles every unit,
+15 out and 16 in (of about 43), the most of any step of one code, such as
+a recalibration after a small drift makes; the steps from the reset code 16
+to 0 and to 31 are the largest changes of capacitance, as the first
+calibration after reset can make.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 30 30
+   :widths: 22 13 13 13 13 13 13
 
    * - Corner
-     - Peak difference (mV)
-     - Settled (us)
+     - 15 to 16, peak (mV)
+     - 15 to 16, settled (us)
+     - 16 to 0, peak (mV)
+     - 16 to 0, settled (us)
+     - 16 to 31, peak (mV)
+     - 16 to 31, settled (us)
    * - tt
      - 191.3
      - 1.43
+     - 14.4
+     - 0.30
+     - 122.0
+     - 1.82
    * - ss_1v70_m40c
      - 187.8
-     - 1.74
+     - 1.75
+     - 20.3
+     - 0.44
+     - 115.5
+     - 1.94
    * - ff_1v90_105c
      - 193.3
      - 1.16
+     - 10.2
+     - 0.16
+     - 126.8
+     - 1.49
+
+The output is within 1 mV of its new response at most 1.94 us after any of
+these steps.
 
 11.2 Drift
 ----------

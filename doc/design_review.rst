@@ -711,9 +711,12 @@ ones left open, the second the findings that the new blocks brought.
      - Minor: the held code's step at done moves the integrators' state by up
        to a third (review 4.2).
      - The settling is a datasheet figure.
-     - Code step 15 to 16 at done with a 200 kHz tone (run Z1).
-     - Z1: within 1 mV of the settled output 1.16 to 1.74 us after the step,
-       from a peak difference of 188 to 193 mV.
+     - Code steps 15 to 16, 16 to 0 and 16 to 31 at done with a 200 kHz
+       tone (run Z1 for the first, run Z3 for all three).
+     - Z1: within 1 mV of the settled output 1.16 to 1.74 us after the step
+       from 15 to 16, from a peak difference of 188 to 193 mV. Z3: 1.16 to
+       1.75 us for that step, 0.16 to 0.44 us from 16 to 0 and 1.49 to
+       1.94 us from 16 to 31.
    * - 7
      - Minor: a fixed Rc leaves about +/-0.2 dB of ripple spread.
      - The ripple row binds in the 2 MHz mode; the other modes' ripple is

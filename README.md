@@ -181,7 +181,7 @@ C13: the three modes at the code of one 2 MHz calibration at each corner.
 bw[1:0] = 01 selects 1 MHz, 00 and 11 select 2 MHz, 10 selects 4 MHz. The
 datasheet (sections 10 and 11) gives the modes' figures, the settling after
 a mode change (at most 0.34 us to 4 MHz and 2.16 us to 1 MHz, run Z2) and
-after the held code's step at done (at most 1.74 us, run Z1), the drift and
+after the held code's step at done (at most 1.94 us, run Z3), the drift and
 the recalibration rule: after every 5 C of change in the 2 MHz mode, from the
 budget's 0.4 % margin and the worst slope of -0.069 %/C (runs C13 and D4).
 
@@ -330,6 +330,7 @@ The figures in this file and in doc/ name one of these runs.
 | C15 | `.ci/run` on a fresh clone under /work/runs (`HOME` empty, a copy of shared beside it); SIGNOFF PASS for timer_core, bank_pair and costif, all six faults caught, its values.csv holding every figure of the results table as C13 gave it; 21 min 32 s | 2026-12-24 06:48:30 to 07:10:02 | 27dd63f |
 | W3 | `make target-sweep` in C15's clone after its CI, then `make model-plots` with C15's yield run (the yield plot it remade was not copied; the committed one is from C13, whose model_yield figure C15 repeats) | 2026-12-24 07:13:29 to 07:16 | 27dd63f |
 | N3 | as N1, in C15's clone, with the branch switches in place, printing the three modes' cut-offs | 2026-12-24 07:13:29 to 07:14:34 | 27dd63f |
+| Z3 | `signoff sim benches/settling.toml settling_code --corner C --samples 0` (tt alone, then the other two with `-j 2`), in C15's clone, with the bench's steps from 16 to 0 and to 31 added | 2026-12-24 07:18:40 to 07:22:16 | 27dd63f with the work tree's settling_code.sp that became the next commit |
 ## 4. Tools
 
 The project needs `signoff`, the sign-off command of this machine. Its last
