@@ -3,10 +3,10 @@
 * ============================================================================
 * Each unit is two segments in series. Branches a and b are one unit each,
 * branch c is two units in series. One unit alone sets the 2 MHz value, a and
-* b together halve it for 4 MHz, and c alone doubles it for 1 MHz. The switches sit at the virtual-ground end,
-* where the node stays at vcm. Every switch finger is wf wide, c has half the
-* fingers of a and b, so each branch has the same Ron over R and the mode
-* ratios are ratios of units.
+* b together halve it for 4 MHz, and c alone doubles it for 1 MHz. The
+* switches sit at the virtual-ground end, where the node stays at vcm. Every
+* switch finger is wf wide, c has half the fingers of a and b, so each branch
+* has the same Ron over R and the mode ratios are ratios of units.
 
 .subckt mode_resistor2 end vg cross en1 en2 en4 vss l=29.57 wf=5.58 cs=11.00 cc=9.96
 

@@ -311,7 +311,7 @@ The figures in this file and in doc/ name one of these runs.
 | J2 | a scratch copy of the filter bench (build/scratch, not kept) at the codes that calibration finds at each corner (4, 12 and 22), with the first gain compensation from wt = 2 pi 120 MHz; the filter bench itself at code 12 the same way | 2026-12-24 03:15 to 03:16 | the work tree that became aaa9840 |
 | J3 | as J2, with the compensation 1.62 times the first | 2026-12-24 03:17 | the work tree that became aaa9840 |
 | J4 | as J2, with the compensation 1.53 times the first, then with the two-unit branch's capacitor at 0.82 of a unit | 2026-12-24 03:18 to 03:19 | aaa9840 |
-| J5 | `signoff sim signoff/costif.toml cal --corner tt --samples 0 -j 1`, with the trim of issue 12 | 2026-12-24 03:20 to 03:24 | the tree of aaa9840 with the cal bench's mode sweeps |
+| J5 | `signoff sim signoff/costif.toml cal --corner tt --samples 0 -j 1`, with the earlier trim of 42 segments and 1.25 um per side | 2026-12-24 03:20 to 03:24 | the tree of aaa9840 with the cal bench's mode sweeps |
 | J6 | `signoff sim signoff/costif.toml cal --corner C --samples 0 -j 1` at the three corners, with 40 segments and a 25.79 um trim | 2026-12-24 03:26 to 03:30 | the work tree that became 4b9fc09 |
 | J7 | as J6, with the compensation 1.64 times the first (the landed size) | 2026-12-24 03:31 to 03:36 | 4b9fc09 |
 | J8 | `signoff sim signoff/costif.toml branch --corner C --samples 0 -j 1` at the three corners, first switch sizes | 2026-12-24 03:26 | the work tree that became 4b9fc09 |
@@ -330,7 +330,7 @@ The figures in this file and in doc/ name one of these runs.
 | C15 | `.ci/run` on a fresh clone under /work/runs (`HOME` empty, a copy of shared beside it); SIGNOFF PASS for timer_core, bank_pair and costif, all six faults caught, its values.csv holding every figure of the results table as C13 gave it; 21 min 32 s | 2026-12-24 06:48:30 to 07:10:02 | 27dd63f |
 | W3 | `make target-sweep` in C15's clone after its CI, then `make model-plots` with C15's yield run (the yield plot it remade was not copied; the committed one is from C13, whose model_yield figure C15 repeats) | 2026-12-24 07:13:29 to 07:16 | 27dd63f |
 | N3 | as N1, in C15's clone, with the branch switches in place, printing the three modes' cut-offs | 2026-12-24 07:13:29 to 07:14:34 | 27dd63f |
-| Z3 | `signoff sim benches/settling.toml settling_code --corner C --samples 0` (tt alone, then the other two with `-j 2`), in C15's clone, with the bench's steps from 16 to 0 and to 31 added | 2026-12-24 07:18:40 to 07:22:16 | 27dd63f with the work tree's settling_code.sp that became the next commit |
+| Z3 | `signoff sim benches/settling.toml settling_code --corner C --samples 0` (tt alone, then the other two with `-j 2`), in C15's clone, with the bench's steps from 16 to 0 and to 31 added | 2026-12-24 07:18:40 to 07:22:16 | 27dd63f with settling_code.sp as 5963be2 |
 ## 4. Tools
 
 The project needs `signoff`, the sign-off command of this machine. Its last
