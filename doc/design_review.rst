@@ -762,12 +762,14 @@ ones left open, the second the findings that the new blocks brought.
        plan puts it: 0.61 % at ss, 1.7 V, 105 C with the first sizes (run X8).
      - The low-Vt switch's mobility falls faster with temperature than its
        threshold does.
-     - Repaired: fingers 1.36 times wider (design note 4.9), 0.44 % at worst.
+     - Repaired: fingers 1.36 times wider (design note 4.9), 0.44 % at worst
+       (run J13).
    * - 4
      - In the 1 and 4 MHz modes the budget, with the mode ratio's 0.5 %, comes
        to 5.1 % against 5 %.
      - The plan's budget for the modes adds the ratio to the 2 MHz budget of
        4.6 %.
-     - Open. The rows are met with the simulated ratios (at most 0.38 % at the
-       corners, run C13), and the datasheet's recalibration rule leaves no
-       temperature margin in those modes.
+     - Open, in signoff/pending as a project row. The rows are met with the
+       simulated ratios (at most 0.38 % at the corners, run C13), and the
+       datasheet's recalibration rule leaves no temperature margin in those
+       modes.

@@ -243,8 +243,9 @@ row catches at -8.1 to -8.5 % while the 2 MHz mode is untouched), array_slot
 (the timer core's LVS) and bank_pair_slot (the bank pair's LVS). Run F5
 caught the two filter faults after their patches were made again, and run C15
 caught all six.
-`signoff/pending` holds two project rows, the crossings' misses above,
-which no configuration judges.
+`signoff/pending` holds three project rows, which no configuration judges:
+the crossings' two misses above, and the 1 and 4 MHz modes' worst-case
+budget of 5.1 % against their 5 % (datasheet section 11).
 
 ## 3. Runs
 
