@@ -63,7 +63,9 @@ patches no longer applied (design note 6.7), and run C14, the whole CI again
 after they were made anew, was cut off by a machine reset before its end.
 Run C15, the whole CI again on the same commit, ended in SIGNOFF PASS for
 all three configurations with all six faults caught, and its values.csv
-holds every figure below as run C13 gave it. The timer core and the three bank pairs
+holds every figure below as run C13 gave it. Run C16, the whole CI on the
+commit that added the pending list's budget row and the settling bench's
+reset steps, ended the same way, with the same values.csv as C15. The timer core and the three bank pairs
 are simulated from their capacitance extractions in every bench that holds
 them (cal, thd, top, stability, model, drift, array_match and the timer
 bench); the OTA, comparator, bias, timer control and the mode blocks are
@@ -216,10 +218,11 @@ timer alone carries (comparator offset and the OTA's residue after storage).
 One sample lies below the timer_rc row's 0.99, a row that is judged at
 nominal only.
 
-The whole CI took 21 min 32 s in run C15 (24 min 34 s in run C13, where
+The whole CI took 20 min 43 s in run C16 and 21 min 32 s in run C15
+(24 min 34 s in run C13, where
 two fault runs ended early on their patches), against the 30 minutes that
-it aims at. The costif spec check took 889 s of it and the four fault runs
-326 s.
+it aims at. In C15 the costif spec check took 889 s of it and the four
+fault runs 326 s.
 
 The real-number model (model/, measure/model.py) takes every parameter from
 block runs at the corner on both extractions, runs the logic unchanged, and
@@ -241,8 +244,8 @@ that the cutoff row catches, 1.73 to 1.76 MHz), branch_mode_bit (one branch
 switch on the 1 MHz enable instead of the 4 MHz one, which the mode4_ratio
 row catches at -8.1 to -8.5 % while the 2 MHz mode is untouched), array_slot
 (the timer core's LVS) and bank_pair_slot (the bank pair's LVS). Run F5
-caught the two filter faults after their patches were made again, and run C15
-caught all six.
+caught the two filter faults after their patches were made again, and runs C15
+and C16 caught all six.
 `signoff/pending` holds three project rows, which no configuration judges:
 the crossings' two misses above, and the 1 and 4 MHz modes' worst-case
 budget of 5.1 % against their 5 % (datasheet section 11).
@@ -332,6 +335,7 @@ The figures in this file and in doc/ name one of these runs.
 | W3 | `make target-sweep` in C15's clone after its CI, then `make model-plots` with C15's yield run (the yield plot it remade was not copied; the committed one is from C13, whose model_yield figure C15 repeats) | 2026-12-24 07:13:29 to 07:16 | 27dd63f |
 | N3 | as N1, in C15's clone, with the branch switches in place, printing the three modes' cut-offs | 2026-12-24 07:13:29 to 07:14:34 | 27dd63f |
 | Z3 | `signoff sim benches/settling.toml settling_code --corner C --samples 0` (tt alone, then the other two with `-j 2`), in C15's clone, with the bench's steps from 16 to 0 and to 31 added | 2026-12-24 07:18:40 to 07:22:16 | 27dd63f with settling_code.sp as 5963be2 |
+| C16 | `.ci/run` on a fresh clone under /work/runs (`HOME` empty, a copy of shared beside it); SIGNOFF PASS for timer_core, bank_pair and costif, all six faults caught, three project rows printed from signoff/pending, the same values.csv as C15; 20 min 43 s | 2026-12-24 07:23:23 to 07:44:06 | 63e483f |
 ## 4. Tools
 
 The project needs `signoff`, the sign-off command of this machine. Its last
