@@ -593,13 +593,16 @@ figure comes from the extracted timer and bank pairs.
      - +1.10
      - X9
 
-The calibration brings an error of up to 31 % at the reset code within 1.8 %
-of 2.00 MHz. The search ends on the ideal code at every corner and crossing
-but ss, -40 C with low passives, where it ends one code high, within the
-calibration_code row. At ff, 1.7 V, 105 C with high passives the bank's
-first code lies three codes below the result and gives 2.2774 MHz. At ss,
--40 C with low passives its last code, 31, lies two codes above the result
-and gives 1.9043 MHz, so the bank's range is nearly used up there.
+At the seven corners of the table, the calibration brings an error of up to
+31 % at the reset code within 1.8 % of 2.00 MHz, and the search ends on the
+ideal code at all of them but ss, -40 C with low passives, where it ends one
+code high, within the calibration_code row. Slow transistors with high
+passives at 105 C, and typical transistors at either temperature end, are
+not among them; the budget of section 11.3, 4.6 %, is the figure for the
+whole supply and temperature range. At ff, 1.7 V, 105 C with high passives
+the bank's first code lies three codes below the result and gives 2.2774 MHz.
+At ss, -40 C with low passives its last code, 31, lies two codes above the
+result and gives 1.9043 MHz, so the bank's range is nearly used up there.
 
 6. Calibration timing
 =====================
@@ -1305,7 +1308,10 @@ small transient. The following table gives the settling of
 the output after bw changes at a peak of a 1.0 Vppd 200 kHz tone, against a
 copy of the filter that ran in the new mode from the start, to within 1 mV
 of the larger of the differential and common-mode differences (run Z2,
-outside CI).
+outside CI). Both the stepped filter and its copy are held at code 16, the
+reset code, so the figures, peaks and settling times alike, are those of an
+uncalibrated filter whose cut-off carries the corner's error of section 5,
+and not the settling of a calibrated part.
 
 .. list-table::
    :header-rows: 1

@@ -773,3 +773,9 @@ ones left open, the second the findings that the new blocks brought.
        simulated ratios (at most 0.38 % at the corners, run C13), and the
        datasheet's recalibration rule leaves no temperature margin in those
        modes.
+   * - 5
+     - The datasheet's mode-change settling omitted its code, 16, and section
+       5 stated its calibrated accuracy beyond its corners.
+     - The bench's condition and the table's reach were not written beside
+       the figures.
+     - Repaired: both conditions stated.

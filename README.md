@@ -182,10 +182,11 @@ The plot above was made by measure/plot_modes.py (`make plots`) from run
 C13: the three modes at the code of one 2 MHz calibration at each corner.
 bw[1:0] = 01 selects 1 MHz, 00 and 11 select 2 MHz, 10 selects 4 MHz. The
 datasheet (sections 10 and 11) gives the modes' figures, the settling after
-a mode change (at most 0.34 us to 4 MHz and 2.16 us to 1 MHz, run Z2) and
-after the held code's step at done (at most 1.94 us, run Z3), the drift and
-the recalibration rule: after every 5 C of change in the 2 MHz mode, from the
-budget's 0.4 % margin and the worst slope of -0.069 %/C (runs C13 and D4).
+a mode change of an uncalibrated filter at the reset code 16 (at most 0.34 us
+to 4 MHz and 2.16 us to 1 MHz, run Z2) and after the held code's step at done
+(at most 1.94 us, run Z3), the drift and the recalibration rule: after every
+5 C of change in the 2 MHz mode, from the budget's 0.4 % margin and the worst
+slope of -0.069 %/C (runs C13 and D4).
 
 ![Timer core layout](doc/plots/timer_core_layout.png)
 
