@@ -598,11 +598,12 @@ At the seven corners of the table, the calibration brings an error of up to
 ideal code at all of them but ss, -40 C with low passives, where it ends one
 code high, within the calibration_code row. Slow transistors with high
 passives at 105 C, and typical transistors at either temperature end, are
-not among them; the budget of section 11.3, 4.6 %, is the figure for the
-whole supply and temperature range. At ff, 1.7 V, 105 C with high passives
-the bank's first code lies three codes below the result and gives 2.2774 MHz.
-At ss, -40 C with low passives its last code, 31, lies two codes above the
-result and gives 1.9043 MHz, so the bank's range is nearly used up there.
+not among them; over the whole supply and temperature range the figure is
+the 2 MHz mode's budget of section 11.3, 4.6 %. At ff, 1.7 V, 105 C with
+high passives the bank's first code lies three codes below the result and
+gives 2.2774 MHz. At ss, -40 C with low passives its last code, 31, lies two
+codes above the result and gives 1.9043 MHz, so the bank's range is nearly
+used up there.
 
 6. Calibration timing
 =====================

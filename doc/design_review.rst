@@ -778,4 +778,4 @@ ones left open, the second the findings that the new blocks brought.
        5 stated its calibrated accuracy beyond its corners.
      - The bench's condition and the table's reach were not written beside
        the figures.
-     - Repaired: both conditions stated.
+     - Repaired, against runs Z2, C13 and X9.
