@@ -508,8 +508,9 @@ work that builds them.
        from -40 to 105 C.
      - A held filter code, a drift figure and a recalibration rule (plan,
        section 8.3).
-     - Not built here; it is the next step of the plan.
-     - Open.
+     - Section 8.1, finding 1: logic bench cases of the held code (run C13),
+       drift bench (runs C13 and D4).
+     - Answered there.
    * - 4
      - Repair 1: the stability bench held integrate low, so the timer's
        integrate phase had no margin figure.
@@ -605,8 +606,8 @@ work that builds them.
    * - 2
      - A fixed Rc broke the mode ratio when the OTA's current scaled.
      - The OTA's current is fixed, so one Rc serves every mode.
-     - Not testable until the modes are built.
-     - Open with the modes.
+     - Section 8.1, finding 3: mode ratio rows (runs C13 and X9).
+     - Met at the corners; missed at three crossings (section 8.2, finding 1).
    * - 3
      - Rc and the branch switches move the filter and not the timer.
      - The timer's trim was derived again with Rc and bank_pair's extraction
@@ -630,8 +631,9 @@ work that builds them.
      - Minor: matching the branch switches' Ron over R; the held code's
        settling at done.
      - Left to the work that builds the modes and the held code.
-     - None yet.
-     - Open.
+     - Section 8.1, findings 5 and 6: branch_switch row (runs C13 and J13),
+       settling bench (runs Z1 and Z3).
+     - Answered there.
 
 8. Review of the modes and the held code
 ========================================
